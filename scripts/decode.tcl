@@ -108,10 +108,29 @@ proc ::wharf::decode::window_mean {path period first threshold} {
 }
 
 # ============================================================================
+# Simulation cost
+# ============================================================================
+# The decks end with `rusage totaltime`, which logs ngspice's own CPU time.
+
+proc ::wharf::decode::analysis_seconds {path} {
+    if {![file readable $path]} {
+        error "simulation log $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]
+            || ![string is double -strict $seconds]} {
+        error "simulation log $path holds no analysis time"
+    }
+    return $seconds
+}
+
+# ============================================================================
 # Bench figures
 # ============================================================================
-# typ: +0.25 FS from edge 112. dc: +0.25 FS from edge 112, -0.25 FS from
-# edge 400 (the input steps at edge 368).
+# typ: +0.25 FS from edge 112, 369 periods. dc: +0.25 FS from edge 112,
+# -0.25 FS from edge 400 (the input steps at edge 368), 657 periods.
 
 proc ::wharf::decode::figures {mode directory} {
     set period [expr {1.0 / 2.048e6}]
@@ -120,18 +139,22 @@ proc ::wharf::decode::figures {mode directory} {
     }
     set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
     set path [file join $directory dout.txt]
+    set log [file join $directory run.log]
     switch -- $mode {
         typ {
             set positive [window_mean $path $period 112 $threshold]
-            return [list decoded_fs $positive decode_error_fs [expr {$positive - 0.25}]]
+            set cpu [expr {[analysis_seconds $log] / 369.0}]
+            return [list decoded_fs $positive decode_error_fs [expr {$positive - 0.25}] \
+                cpu_s_per_period $cpu]
         }
         dc {
             set positive [window_mean $path $period 112 $threshold]
             set negative [window_mean $path $period 400 $threshold]
             set offset [expr {($positive + $negative) / 2.0}]
             set gain [expr {100.0 * (($positive - $negative) / 0.5 - 1.0)}]
+            set cpu [expr {[analysis_seconds $log] / 657.0}]
             return [list decoded_pos_fs $positive decoded_neg_fs $negative \
-                offset_fs $offset gain_error_pct $gain]
+                offset_fs $offset gain_error_pct $gain cpu_s_per_period $cpu]
         }
         default {
             error "mode must be typ or dc, got \"$mode\""

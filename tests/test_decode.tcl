@@ -72,22 +72,38 @@ test "reading half a period early gives another answer" {
     assert_true {$early ne $right} "a half-period shift went unseen"
 }
 
-test "dc figures from both windows" {
-    set saved [array get ::env SIGNOFF_VDD]
-    set ::env(SIGNOFF_VDD) 1.8
-    set dir [file join [pwd] build test_decode]
+proc bench_folder {log} {
+    global root cases
+    set dir [file join $root build test_decode]
     file mkdir $dir
     file copy -force [file join $cases dout_dc.txt] [file join $dir dout.txt]
-    set figures [::wharf::decode::figures dc $dir]
-    array set ::env $saved
+    file delete [file join $dir run.log]
+    if {$log ne ""} {
+        file copy -force [file join $cases $log] [file join $dir run.log]
+    }
+    set ::env(SIGNOFF_VDD) 1.8
+    return $dir
+}
+
+test "dc figures from both windows" {
+    set figures [::wharf::decode::figures dc [bench_folder run_log.txt]]
     assert_close [dict get $figures offset_fs] 0.0625 1e-3 "offset"
     assert_close [dict get $figures gain_error_pct] -25.0 0.3 "gain error"
+    assert_close [dict get $figures cpu_s_per_period] [expr {123.4 / 657}] 1e-9 "CPU per period"
 }
 
 test "typ figures from the first window" {
-    set ::env(SIGNOFF_VDD) 1.8
-    set figures [::wharf::decode::figures typ [file join [pwd] build test_decode]]
+    set figures [::wharf::decode::figures typ [bench_folder run_log.txt]]
     assert_close [dict get $figures decode_error_fs] 0.0 1e-3 "decode error"
+    assert_close [dict get $figures cpu_s_per_period] [expr {123.4 / 369}] 1e-9 "CPU per period"
+}
+
+test "a log without the analysis time fails" {
+    assert_error "*no analysis time*" {::wharf::decode::figures typ [bench_folder dout_garbled.txt]}
+}
+
+test "a missing log fails" {
+    assert_error "*log*missing*" {::wharf::decode::figures typ [bench_folder ""]}
 }
 
 test "a missing waveform fails" {
