@@ -2,8 +2,8 @@
 # Makefile : WHARF build, simulation and test targets
 # ----------------------------------------------------------------------------
 SHELL      := /bin/bash
-PDK_ROOT   ?= /opt/pdk
-XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export PDK_ROOT ?= /opt/pdk
+XSCHEMRC   := xschem/xschemrc
 XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG     := signoff/wharf.toml
 LEAVES     := integrator1 integrator2 comparator shaped_dac bias

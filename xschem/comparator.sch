@@ -98,7 +98,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {weak tail, slow integration beats Cgs kick} 1140 50 0 0 0.2 0.2 {}
@@ -232,7 +232,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 330 0 1 {name=l45 sig_type=std_logic lab=sa_on}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l46 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l46 sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {reset, min size, half a period to settle} 840 350 0 0 0.2 0.2 {}
@@ -251,7 +251,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l49 sig_type=std_logic lab=sa_op}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l50 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l50 sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {reset, min size} 1140 350 0 0 0.2 0.2 {}
@@ -270,7 +270,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l53 sig_type=std_logic lab=sa_p}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l54 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l54 sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {resets P too, no memory, no hysteresis} 1440 350 0 0 0.2 0.2 {}
@@ -289,7 +289,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l57 sig_type=std_logic lab=sa_q}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l58 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l58 sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {resets Q too} 1740 350 0 0 0.2 0.2 {}
@@ -952,3 +952,81 @@ C {devices/ipin.sym} -300 180 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -300 240 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} -300 300 0 0 {name=p6 lab=d}
 C {devices/opin.sym} -300 360 0 0 {name=p7 lab=db}
+
+T {evaluation clock, later than the retiming slave closes} -60 2270 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MCKN3
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=le1g sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 20 2370 0 1 {name=le1d sig_type=std_logic lab=clk_x}
+C {devices/lab_pin.sym} 20 2430 0 1 {name=le1s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2400 0 1 {name=le1b sig_type=std_logic lab=vss}
+T {slow stage, delays evaluation} -60 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2400 0 0 {name=MCKP3
+W=0.84
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=le2g sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 320 2430 0 1 {name=le2d sig_type=std_logic lab=clk_x}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=le2s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 2400 0 1 {name=le2b sig_type=std_logic lab=vdd}
+T {slow stage, delays evaluation} 240 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MCKN4
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=le3g sig_type=std_logic lab=clk_x}
+C {devices/lab_pin.sym} 620 2370 0 1 {name=le3d sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 620 2430 0 1 {name=le3s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2400 0 1 {name=le3b sig_type=std_logic lab=vss}
+T {drives tail and resets, as MCKN2} 540 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2400 0 0 {name=MCKP4
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=le4g sig_type=std_logic lab=clk_x}
+C {devices/lab_pin.sym} 920 2430 0 1 {name=le4d sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 920 2370 0 1 {name=le4s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 2400 0 1 {name=le4b sig_type=std_logic lab=vdd}
+T {drives tail and resets, as MCKP2} 840 2450 0 0 0.2 0.2 {}
