@@ -71,6 +71,11 @@ With a W = 2, L = 0.15 tail the input-pair drains fell in 0.5 ns, and their gate
 
 Trapezoidal integration rang at the regeneration edge and reltol = 1e-3 moved the decision threshold by several mV. The comparator bench runs with gear and reltol = 1e-4.
 
+4.5 SR latch flipped by the retiming master
+-------------------------------------------
+
+In the whole modulator some DAC pulses carried almost no charge, and +0.25 FS decoded to 0.377 FS. The data changed about 1 ns after the rising edge and again at the falling edge, so the DAC switched polarity in the middle of its pulse. Node waveforms of a whole-modulator run showed the SR latch output falling from 1.8 V to 0.13 V at the rising clock edge while both StrongARM outputs were still precharged. The retiming master's pass gate hung directly on the latch node, and the gate kick and charge sharing as it opened flipped the weakly held NOR latch. Two inverters now buffer the latch output into the master. The StrongARM tail and precharge devices also take an evaluation clock two inverters after the retiming clock, so the slave is closed before a decision starts. Moving the evaluation clock alone did not cure the flip, which is how the latch was found. The comparator bench drove its inputs through 10 kOhm with only the comparator on the clock, and it never showed the flip.
+
 5. Tuning logic
 ===============
 
@@ -87,7 +92,45 @@ rc_tune resets asynchronously on the falling edge of en, so in Icarus an en that
 
 The first whole-modulator runs at tt took about 7 s of CPU per clock period against a limit of 1 s. About 175 time points per period are needed around the comparator and DAC edges, each costing about 4 Newton iterations of 2 ms for 381 transistors. Any XSPICE bridge in the deck, even one whose input never moves, doubles the time points near the clock edges and triples the rejected steps, and the co-simulated logic needs such bridges.
 
-4.5 Retiming race let large decisions through at the rising edge
-----------------------------------------------------------------
+7. Shaped DAC and bias
+======================
 
-In the whole modulator some DAC pulses carried almost no charge, and +0.25 FS decoded to 0.377 FS. The data changed twice in those periods, once about 1 ns after the rising edge and again at the falling edge, so the DAC switched polarity in the middle of its pulse. The StrongARM tail and the retiming slave were driven by the same buffered clock, and the tail turns on at a lower clock voltage than the slave's PMOS turns off, so a large input decided in under 1 ns and ran through the still-open slave. The comparator bench drove the inputs through 10 kOhm and did not reach such fast decisions. The tail and reset devices now take an evaluation clock two more inverters later, the first of them slowed by L = 0.5, so the slave is closed before evaluation starts.
+7.1 Stacked steering pairs need more than 0.9 V
+-----------------------------------------------
+
+The plan's stack of two NMOS pairs on one tail put the pairs' sources 0.45 V apart above a 0.6 V tail, so the bump branch needed at least 1.15 V while the summing nodes sit at 0.9 V. A PMOS pair that turns on at V1 and an NMOS pair that turns off at V2, each with its own tail, replace the stack. Each pair compares in its own capacitively coupled copy of the ramp, refreshed while the ramp is at zero.
+
+7.2 An upper pair used as a switch injected its channel charge
+--------------------------------------------------------------
+
+Driven into strong inversion, the upper pair of an early stack injected C·dV/dt of 0.3 uA to 0.5 uA into the output. Parallel pairs, each set by its own tail, removed it.
+
+7.3 Replica dummy gates made the ramp fast
+------------------------------------------
+
+Dummy pair gates on the replica sat in strong inversion and gave the replica far more capacitance than the ramp node had, so the ramp ran fast. They were removed, which leaves the coupled-gate load of the ramp without a copy on the replica (see 7.7).
+
+7.4 Mirror errors of 10%
+------------------------
+
+A narrow reference device and tails in triode gave a 10% mirror error. Unit devices (W/L = 12/4 for PMOS and 8/4 for NMOS, 1 uA each) bring the residual mismatch to 0.6% to 1%.
+
+7.5 Divider taps sagged when the reference plates stepped
+---------------------------------------------------------
+
+Stepping the reference plates pulled the V1 and V2 taps down and moved the tail nodes. The decoupling went from 2 pF to 10 pF, which leaves a sag worth about 0.4% of the area.
+
+7.6 Period reference does not settle at ss_cold
+-----------------------------------------------
+
+The weak-inversion period OTA has a linear range of a few tens of mV and slews, and its preset scales with I_ref while the I_f it must reach scales with C·f, so the preset misses by 20% to 25% across the corners. At ss_cold the loop has not settled after 45 us, and at tt the bias start-up takes 32.1 us against 30 us. A second attempt let the replica integrate I_f/2 on three C_r units so that it ends at vref/3, which plain switches pass at 1.62 V and -40 C, compared it with a tap of R_ref at vref/3, raised the OTA tails to 26 nA (100 nA more until ready) and widened the hold switch. That attempt settled at ss_cold and started up in 24.1 us at tt, but its larger native data switches raised the edge current to 41.6% and the area error to +7.9% at tt, so the first cut was kept in the project for now. The row stays open in the pending list.
+
+7.7 Edge current and pulse area
+-------------------------------
+
+The first cut measures 16.1% edge current (output 2 source side) and +4.0% pulse area at tt. The p tail node follows the ramp while its ramp-side device conducts at the start of each pulse, and the n tail does the same at the end, so their C·dV/dt lands on the edges, and the 1% mismatch between the P and N currents flows at every edge. The area error comes from the coupled-gate load on the ramp node, which the replica does not copy. Ramp-to-tail compensation capacitors were tried and removed, because the ramp reset yanked the tail nodes through them. These rows stay open in the pending list.
+
+7.8 Noise of the bias chain
+---------------------------
+
+The noise estimate reads 78 uV at tt against 40 uV. 1/f noise of the I_b bias chain dominates, and both tails are steered into a node that feeds the p summing node even while the DAC is off, so their noise reaches integrator 1 all the time. The row stays open in the pending list.

@@ -538,7 +538,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 870 0 1 {name=l109 sig_type=std_logic lab=ms_m}
 C {devices/lab_pin.sym} 880 900 0 0 {name=l110 sig_type=std_logic lab=clk_i}
-C {devices/lab_pin.sym} 920 930 0 1 {name=l111 sig_type=std_logic lab=sr_q}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l111 sig_type=std_logic lab=sr_buf}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {pass gate, min size} 840 950 0 0 0.2 0.2 {}
 T {retiming master, transparent while clk is high} 840 820 0 0 0.3 0.3 {}
@@ -558,7 +558,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l113 sig_type=std_logic lab=ms_m}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l114 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l115 sig_type=std_logic lab=sr_q}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l115 sig_type=std_logic lab=sr_buf}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l116 sig_type=std_logic lab=vdd}
 T {pass gate, min size} 1140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MMIN
@@ -1030,3 +1030,80 @@ C {devices/lab_pin.sym} 920 2430 0 1 {name=le4d sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 920 2370 0 1 {name=le4s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 2400 0 1 {name=le4b sig_type=std_logic lab=vdd}
 T {drives tail and resets, as MCKP2} 840 2450 0 0 0.2 0.2 {}
+T {latch buffer, keeps the master gate kick off the SR latch} -60 2570 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MBFN1
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=lb1g sig_type=std_logic lab=sr_q}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=lb1d sig_type=std_logic lab=sr_bx}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=lb1s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=lb1b sig_type=std_logic lab=vss}
+T {min size, light load on sr_q} -60 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2700 0 0 {name=MBFP1
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 2700 0 0 {name=lb2g sig_type=std_logic lab=sr_q}
+C {devices/lab_pin.sym} 320 2730 0 1 {name=lb2d sig_type=std_logic lab=sr_bx}
+C {devices/lab_pin.sym} 320 2670 0 1 {name=lb2s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 2700 0 1 {name=lb2b sig_type=std_logic lab=vdd}
+T {min size, light load on sr_q} 240 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2700 0 0 {name=MBFN2
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 2700 0 0 {name=lb3g sig_type=std_logic lab=sr_bx}
+C {devices/lab_pin.sym} 620 2670 0 1 {name=lb3d sig_type=std_logic lab=sr_buf}
+C {devices/lab_pin.sym} 620 2730 0 1 {name=lb3s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2700 0 1 {name=lb3b sig_type=std_logic lab=vss}
+T {drives the master pass gate} 540 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2700 0 0 {name=MBFP2
+W=1.68
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 880 2700 0 0 {name=lb4g sig_type=std_logic lab=sr_bx}
+C {devices/lab_pin.sym} 920 2730 0 1 {name=lb4d sig_type=std_logic lab=sr_buf}
+C {devices/lab_pin.sym} 920 2670 0 1 {name=lb4s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 2700 0 1 {name=lb4b sig_type=std_logic lab=vdd}
+T {drives the master pass gate} 840 2750 0 0 0.2 0.2 {}

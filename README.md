@@ -16,7 +16,21 @@ The signal path is shown below.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the figures of the first complete transistor-level cut. Every figure is from the schematic (no layout is drawn yet), at the typical corner (tt, 1.8 V, 27 C), and names the bench run that made it: `signoff sim signoff/wharf.toml BENCH --corner tt` on 2026-12-21. The full set of corners and mismatch runs is made by `make test`, and signoff/pending lists every row that is not met yet.
+
+| Row | Limit | Figure | Run | View |
+|---|---|---|---|---|
+| +0.25 FS decode error | ±0.015 FS | +0.0109 FS (decoded 0.2609 FS) | modulator_typ | schematic |
+| Supply current | ≤ 90 uA | 97.2 uA (not met) | modulator_typ | schematic |
+| Tuned code at tt | | 4 of 15, ready 73.0 periods after en | modulator_typ | schematic |
+| CPU per clock period | ≤ 1 s | 3.44 s (not met) | modulator_typ, ngspice's own accounting | schematic |
+| DAC edge current | ≤ 4% | 16.1% (not met) | dac_edge | schematic |
+| DAC pulse area against I_ref·T/2 | | +4.0% | dac_edge | schematic |
+| Integrator loop margin (smallest) | ≥ 45° | 57.2° | stability | schematic |
+| Comparator decision errors (±1 mV and large inputs) | | 0 | comparator_tran | schematic |
+| rc_tune through d_cosim, two targets | | both found, ready after 73.0 periods | tune_cosim | logic in Icarus |
+
+The input-noise estimate, the start-up time and the model rows are not met or not built yet, as signoff/pending says.
 
 ## 3. Use
 
