@@ -90,7 +90,7 @@ rc_tune resets asynchronously on the falling edge of en, so in Icarus an en that
 6.1 The whole modulator runs far slower than planned
 ----------------------------------------------------
 
-The first whole-modulator runs at tt took about 7 s of CPU per clock period against a limit of 1 s. About 175 time points per period are needed around the comparator and DAC edges, each costing about 4 Newton iterations of 2 ms for 381 transistors. Any XSPICE bridge in the deck, even one whose input never moves, doubles the time points near the clock edges and triples the rejected steps, and the co-simulated logic needs such bridges.
+The first whole-modulator runs at tt took about 7 s of CPU per clock period against a limit of 1 s. About 175 time points per period are needed around the comparator and DAC edges, each costing about 4 Newton iterations of 2 ms for 381 transistors. Any XSPICE bridge in the deck, even one whose input never moves and is tied to nothing else, doubles the time points near the clock edges and triples the rejected steps, and the co-simulated logic needs such bridges. A 1 ns maximum step, a smooth clock without breakpoints and a larger itl4 did not help. The whole-modulator benches now run with reltol = 3e-3 and a 50 ns maximum step, which halves the cost. modulator_typ then reads 3.44 s per period at tt, so the limit is still missed and stays in the pending list. Fewer transistors in the digital parts of the DAC and the comparator are the next step.
 
 7. Shaped DAC and bias
 ======================
