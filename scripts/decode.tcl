@@ -110,7 +110,8 @@ proc ::wharf::decode::window_mean {path period first threshold} {
 # ============================================================================
 # Simulation cost
 # ============================================================================
-# The decks end with `rusage totaltime`, which logs ngspice's own CPU time.
+# The decks run `rusage all` after the transient, which logs ngspice's own
+# accounting of the analysis time.
 
 proc ::wharf::decode::analysis_seconds {path} {
     if {![file readable $path]} {
