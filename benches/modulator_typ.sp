@@ -25,8 +25,8 @@ xwharf vdd 0 vinp vinn vref clk en ready code0 code1 code2 code3 dout tune wharf
 .include $ROOT/build/netlist/wharf.spice
 .include rc_tune_cosim.inc
 
-* relaxed tolerance: the loop averages the timing noise it adds, and the run
-* costs half as much
+* relaxed tolerance: the loop averages the timing noise that it adds, and the
+* run costs about a third less
 .option reltol=3e-3
 
 .control
