@@ -90,7 +90,7 @@ rc_tune resets asynchronously on the falling edge of en, so in Icarus an en that
 6.1 The whole modulator runs far slower than planned
 ----------------------------------------------------
 
-The first whole-modulator runs at tt took about 7 s of CPU per clock period against a limit of 1 s. About 175 time points per period are needed around the comparator and DAC edges, each costing about 4 Newton iterations of 2 ms for 381 transistors. Any XSPICE bridge in the deck, even one whose input never moves and is tied to nothing else, doubles the time points near the clock edges and triples the rejected steps, and the co-simulated logic needs such bridges. A 1 ns maximum step, a smooth clock without breakpoints and a larger itl4 did not help. The whole-modulator benches now run with reltol = 3e-3 and a 50 ns maximum step, which halves the cost. modulator_typ then reads 3.44 s per period at tt, so the limit is still missed and stays in the pending list. Fewer transistors in the digital parts of the DAC and the comparator are the next step.
+The first whole-modulator runs at tt took about 7 s of CPU per clock period against a limit of 1 s. About 175 time points per period are needed around the comparator and DAC edges, each costing about 4 Newton iterations of 2 ms for 381 transistors. Any XSPICE bridge in the deck, even one whose input never moves and is tied to nothing else, doubles the time points near the clock edges and triples the rejected steps, and the co-simulated logic needs such bridges. A 1 ns maximum step, a smooth clock without breakpoints and a larger itl4 did not help. The whole-modulator benches now run with reltol = 3e-3 and a 50 ns maximum step, which halves the cost. modulator_typ then reads 3.44 s per period at tt, so the limit is still missed and stays in the pending list. The cause was found later from ngspice's source (the analysis set-up in cktdojob.c): whenever a deck holds any XSPICE card, ngspice lowers trtol from 7 to 1 unless the variable xtrtol says otherwise, and ngspice prints "Reducing trtol to 1 for xspice 'A' devices" in the log. With `.option xtrtol=7` a deck with one static bridge takes the same time points as one without, and one modulator_typ run at tt took 1.32 s per period and still met typ_dc_accuracy (-0.0103 FS, tuned code 6 instead of 4). It is not adopted yet, because the full sign-off has not been rerun with it. Fewer transistors in the digital parts of the DAC and the comparator come after it.
 
 7. Shaped DAC and bias
 ======================

@@ -30,7 +30,7 @@ The table below gives the figures of the first complete transistor-level cut. Ev
 | Comparator decision errors (±1 mV and large inputs) | | 0 | comparator_tran | schematic |
 | rc_tune through d_cosim, two targets | | both found, ready after 73.0 periods | tune_cosim | logic in Icarus |
 
-The input-noise estimate, the start-up time and the model rows are not met or not built yet, as signoff/pending says.
+The input-noise estimate, the start-up time and the model rows are not met or not built yet, as signoff/pending says. `make test` on a clean clone with an empty HOME took 59 minutes on 8 cores on 2026-12-21 and ended SIGNOFF OPEN, with typ_dc_accuracy the one row met (+0.0109 FS at tt).
 
 ## 3. Use
 
