@@ -9,7 +9,7 @@ CONFIG     := signoff/wharf.toml
 LEAVES     := integrator1 integrator2 comparator shaped_dac bias
 NETLISTS   := $(patsubst %,build/netlist/%.spice,$(LEAVES) wharf)
 
-.PHONY: all netlist rtl coeffs unit typ corners test layout pex jitter datasheet clean
+.PHONY: all netlist rtl tune-logic coeffs unit typ corners crossings test layout pex jitter datasheet clean
 
 all: netlist rtl
 
@@ -35,6 +35,15 @@ rtl: build/rtl/rc_tune.vvp
 build/rtl/rc_tune.vvp: rtl/rc_tune.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+build/tb/%.vvp: tb/%.sv rtl/rc_tune.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/rc_tune.sv $<
+
+# Both print one figure each: bench_failures and reset_unknown_outputs
+tune-logic: build/tb/rc_tune_tb.vvp build/tb/rc_tune_reset_tb.vvp
+	vvp -n build/tb/rc_tune_tb.vvp
+	vvp -n build/tb/rc_tune_reset_tb.vvp
 
 # ============================================================================
 # Design scripts

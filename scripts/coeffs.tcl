@@ -9,8 +9,8 @@ namespace eval ::wharf::coeffs {}
 # ============================================================================
 # Drawn values
 # ============================================================================
-# C1 and C2 are 24 bank units each (code 6). The DAC 2 peak current is a
-# quarter of I_ref; it sets the scale of integrator 2.
+# C1 and C2 are 24 bank units each (code 6). DAC 2 carries a quarter of
+# DAC 1's charge, so the shaped DAC 2 peaks at a quarter of I_ref.
 
 proc ::wharf::coeffs::design {} {
     return [dict create \
@@ -18,7 +18,7 @@ proc ::wharf::coeffs::design {} {
         rin        250e3 \
         c1         [expr {24 * 0.304e-12}] \
         c2         [expr {24 * 78.9e-15}] \
-        ib2        1.0e-6 \
+        dac_ratio  0.25 \
         full_scale 1.0 \
         ra         250e3 \
         rb         1.0e6]
@@ -53,7 +53,8 @@ proc ::wharf::coeffs::report {label ntf pulse} {
     puts [format "  %-28s %10.3f pF" "C2" [expr {[dict get $values c2] * 1e12}]]
     puts [format "  %-28s %10.2f kOhm" "Rz" [expr {[dict get $values rz] / 1e3}]]
     puts [format "  %-28s %10.4f" "b2/b1" [dict get $values ratio]]
-    puts [format "  %-28s %10.3f uA" "DAC 1 peak (I_ref)" [expr {[dict get $values ib1] * 1e6}]]
+    puts [format "  %-28s %10.3f uA" "DAC 1 peak" [expr {[dict get $values ib1] * 1e6}]]
+    puts [format "  %-28s %10.3f uA" "DAC 2 peak" [expr {[dict get $values ib2] * 1e6}]]
     if {[dict exists $values rg]} {
         set design [design]
         puts [format "  %-28s %10.2f MOhm" "resonator R_g" [expr {[dict get $values rg] / 1e6}]]

@@ -44,6 +44,13 @@ proc ::wharf::loop::pulse_value {pulse t} {
     return [expr {(1.0 - cos(2.0 * acos(-1) * ($t - $start) / $width)) / $width}]
 }
 
+# Peak of the unit-area pulse, per period
+proc ::wharf::loop::pulse_peak {pulse} {
+    check_pulse $pulse
+    lassign $pulse shape start end
+    return [expr {($shape eq "cos" ? 2.0 : 1.0) / ($end - $start)}]
+}
+
 # ============================================================================
 # Two-state linear systems
 # ============================================================================
@@ -223,7 +230,8 @@ proc ::wharf::loop::map_ntf {ntf pulse} {
         error "mapping did not converge for NTF \"$ntf\" and pulse \"$pulse\" (residual $worst)"
     }
     lassign $unknowns a2 b2 tz
-    return [dict create a1 1.0 a2 $a2 b2 $b2 tz $tz g [expr {$theta * $theta / $a2}] theta $theta]
+    return [dict create a1 1.0 a2 $a2 b2 $b2 tz $tz g [expr {$theta * $theta / $a2}] theta $theta \
+        pulse $pulse]
 }
 
 proc ::wharf::loop::map_residual {unknowns theta pulse target} {
@@ -263,25 +271,32 @@ proc ::wharf::loop::det3 {columns} {
 # Components
 # ============================================================================
 # Differential integrators: x1 in volts, u and v in units of full scale
-# (1 V differential). DAC 2 peak current sets the scale of x2.
+# (1 V differential). Currents are per side. Each DAC pulse carries the charge
+# of the full-scale input current, so an NRZ pulse runs at the shaped pulse's
+# mean current, half its peak. DAC 2 carries a fixed share of DAC 1's charge,
+# which sets the scale of x2.
 
 proc ::wharf::loop::components {mapping design} {
     set period [dict get $design period]
     set rin    [dict get $design rin]
     set c1     [dict get $design c1]
     set c2     [dict get $design c2]
-    set ib2    [dict get $design ib2]
+    set ratio  [dict get $design dac_ratio]
     set fs     [dict get $design full_scale]
     set ra     [dict get $design ra]
     set rb     [dict get $design rb]
+    set peak   [pulse_peak [dict get $mapping pulse]]
 
+    set mean1 [expr {$fs / (2.0 * $rin)}]
+    set mean2 [expr {$ratio * $mean1}]
     set a1 [expr {$period / ($rin * $c1)}]
-    set scale [expr {$ib2 * $period / ($c2 * $fs * [dict get $mapping b2])}]
+    set scale [expr {2.0 * $mean2 * $period / ($c2 * $fs * [dict get $mapping b2])}]
     set a2 [expr {$scale * [dict get $mapping a2] / $a1}]
     set g  [expr {[dict get $mapping g] * $a1 / $scale}]
     set r2 [expr {$period / ($a2 * $c2)}]
     set rz [expr {[dict get $mapping tz] * $period / $c2}]
-    set ib1 [expr {$fs / $rin}]
+    set ib1 [expr {$mean1 * $peak}]
+    set ib2 [expr {$mean2 * $peak}]
 
     set result [dict create a1 $a1 a2 $a2 b2 [expr {$scale * [dict get $mapping b2]}] \
         tz [dict get $mapping tz] g $g scale $scale \

@@ -83,6 +83,96 @@ test "product components are the drawn ones" {
 }
 
 # ============================================================================
+# Known answers and DAC levels
+# ============================================================================
+# For (1 - z^-1)^2 with a1 = 1 the mapping gives a2 = 1. For the delayed NRZ
+# pulse b2 = 1 + 1/(2 sqrt 2), the root of the two that the solver returns.
+
+test "the shaped pulse maps to b2 = 1.732919 and tz = 0.267081" {
+    set mapping [::wharf::loop::map_ntf {1 -2 1} {cos 0.5 1.5}]
+    assert_close [dict get $mapping a2] 1.0 1e-6 "a2"
+    assert_close [dict get $mapping b2] 1.732919 1e-6 "b2"
+    assert_close [dict get $mapping tz] 0.267081 1e-6 "tz"
+}
+
+test "the delayed NRZ pulse maps to b2 = 1.353553 and tz = 0.646447" {
+    set mapping [::wharf::loop::map_ntf {1 -2 1} {nrz 0.5 1.5}]
+    assert_close [dict get $mapping a2] 1.0 1e-6 "a2"
+    assert_close [dict get $mapping b2] 1.353553 1e-6 "b2"
+    assert_close [dict get $mapping tz] 0.646447 1e-6 "tz"
+}
+
+proc component_set {ntf pulse} {
+    return [::wharf::loop::components [::wharf::loop::map_ntf $ntf $pulse] [::wharf::coeffs::design]]
+}
+
+# Charge per period of a pulse whose peak is 1 A, with the period as 1 s
+proc pulse_fraction {pulse} {
+    lassign $pulse shape start end
+    return [expr {$shape eq "cos" ? ($end - $start) / 2.0 : $end - $start}]
+}
+
+test "the NRZ set runs at the shaped pulse's mean current" {
+    set shaped [component_set {1 -2 1} {cos 0.5 1.5}]
+    set nrz [component_set {1 -2 1} {nrz 0.5 1.5}]
+    assert_close [expr {[dict get $nrz ib1] * 1e6}] 2.0 1e-9 "NRZ DAC 1 level in uA"
+    assert_close [expr {[dict get $nrz ib2] * 1e6}] 0.5 1e-9 "NRZ DAC 2 level in uA"
+    assert_close [expr {[dict get $nrz ib1] / [dict get $shaped ib1]}] 0.5 1e-12 "DAC 1 against the shaped peak"
+    assert_close [expr {[dict get $nrz ib2] / [dict get $shaped ib2]}] 0.5 1e-12 "DAC 2 against the shaped peak"
+}
+
+test "DAC 1 balances the full-scale input with either pulse" {
+    set design [::wharf::coeffs::design]
+    set input [expr {[dict get $design full_scale] / (2.0 * [dict get $design rin])}]
+    foreach pulse {{cos 0.5 1.5} {nrz 0.5 1.5}} {
+        set values [component_set {1 -2 1} $pulse]
+        assert_close [expr {[dict get $values ib1] * [pulse_fraction $pulse]}] $input 1e-15 \
+            "[lindex $pulse 0] DAC 1 mean current"
+    }
+}
+
+# The differential loop in volts from the drawn parts and the stated DAC
+# levels, with each side's current steered by v
+proc drawn_loop {values pulse {level_factor 1.0}} {
+    set period [dict get [::wharf::coeffs::design] period]
+    set c1 [dict get $values c1]
+    set c2 [dict get $values c2]
+    set charge1 [expr {$level_factor * [dict get $values ib1] * $period * [pulse_fraction $pulse]}]
+    set charge2 [expr {$level_factor * [dict get $values ib2] * $period * [pulse_fraction $pulse]}]
+    set forward [expr {$period / ([dict get $values r2] * $c2)}]
+    set resonator [expr {[dict exists $values rg] ? $period / ([dict get $values rg] * $c1) : 0.0}]
+    set zero [expr {[dict get $values rz] * $c2 / $period}]
+    set dac2 [expr {-2.0 * $charge2 / $c2}]
+    return [dict create \
+        a [list 0.0 [expr {-$resonator}] $forward 0.0] \
+        b [list [expr {-2.0 * $charge1 / $c1}] $dac2] \
+        c [list [expr {$zero * $forward}] 1.0] \
+        d [expr {$zero * $dac2}]]
+}
+
+proc drawn_error {ntf pulse {level_factor 1.0}} {
+    set values [component_set $ntf $pulse]
+    set target [::wharf::loop::target_response $ntf 12]
+    set response [::wharf::loop::pulse_response [drawn_loop $values $pulse $level_factor] $pulse 12]
+    set worst 0.0
+    foreach got $response want $target {
+        set worst [expr {max($worst, abs($got / [dict get $values scale] - $want))}]
+    }
+    return $worst
+}
+
+foreach {label ntf} [::wharf::coeffs::product_ntfs] {
+    foreach pulse {{cos 0.5 1.5} {nrz 0.5 1.5}} {
+        test "$label, [lindex $pulse 0] pulse: drawn parts and DAC levels give the target" [list \
+            assert_true "\[drawn_error [list $ntf] [list $pulse]\] < 1e-6" "drawn loop misses the target"]
+    }
+}
+
+test "an NRZ level at the shaped pulse's peak misses the target" {
+    assert_true {[drawn_error {1 -2 1} {nrz 0.5 1.5} 2.0] > 0.1} "a factor of 2 in the NRZ level went unseen"
+}
+
+# ============================================================================
 # Quantization-limited SNDR
 # ============================================================================
 # -6 dBFS at 1 kHz (bin 32 of 65,536), band to 16 kHz (bin 512).
