@@ -67,6 +67,10 @@ corners: netlist rtl
 	  signoff sim $(CONFIG) modulator_dc --corner $$corner --samples 3 || exit 1; \
 	done
 
+# Outside CI: block benches at the crossings of the ranges
+crossings: netlist rtl
+	signoff run crossings/wharf_crossings.toml
+
 test: netlist rtl unit
 	signoff run $(CONFIG)
 

@@ -43,24 +43,24 @@ xcomp vdd 0 out2p out2n clk d db comparator
 
 .control
 set num_threads=1
-save v(vdd) v(ramp_code7) v(ramp_code6) v(ramp_code5) v(ramp_code4) v(ramp_code3) v(ramp_code2) v(ramp_code1) v(ramp_code0)
-+ v(loop_code3) v(loop_code2) v(loop_code1) v(loop_code0) v(tune) v(strobe) v(xdac.g3) v(xdac.top) v(xdac.qo1) v(xdac.qo2) v(xdac.ckt) v(xdac.dn) v(xdac.dp) v(d) v(sum1n) v(sum1p) v(out1p) v(xdac.pcd) v(xdac.y1) i(vmeter1p) i(vmeter1n) i(vmeter2p) i(vmeter2n) v(xdac.dump) v(iramp) v(xdac.y2) v(xdac.x2) v(xdac.g1) v(xdac.t1) v(xdac.ta2)
+save v(vdd) i(vmeter1p) i(vmeter1n) i(vmeter2p) i(vmeter2n)
++ v(ramp_code7) v(ramp_code6) v(ramp_code5) v(ramp_code4) v(ramp_code3) v(ramp_code2) v(ramp_code1) v(ramp_code0)
++ v(loop_code3) v(loop_code2) v(loop_code1) v(loop_code0)
 run
 rusage all
-wrdata edge_wave.txt i(vmeter2n) i(vmeter1n) v(xdac.dump) v(xdac.y2) v(xdac.x2) v(xdac.g1) v(xdac.t1) v(xdac.ta2) v(sum1n) v(sum1p) v(out1p) v(xdac.pcd) v(xdac.y1) v(xdac.dn) v(xdac.dp) v(d) v(tune) v(strobe) v(xdac.g3) v(xdac.top) v(xdac.qo1) v(xdac.qo2) v(xdac.ckt) v(iramp)
 
 * Each edge is a falling clock edge: the pulse before it ends there, the dump
 * covers the reset and the data change, and the next pulse starts at the dump
-* release about 9 ns later. Both edges use the same 10 ns window. The one
-* after the release starts 20 ns after the edge, once the data switch's own
-* injection and the output node have settled; that transient's charge is
-* printed apart. Currents are taken against the level during the dump, which
+* release 9 ns (tt) to 14 ns (ss_cold) later. Both edges use the same 10 ns
+* window. The one after the release starts 30 ns after the edge, once the
+* data switch's injection and the recharge of the stack's inner nodes have
+* settled; that transient's charge is printed apart. Currents are taken against the level during the dump, which
 * is the common-mode source alone.
 let period = 488.28125e-9
 let edge_window = 10e-9
 let dump_from = 4e-9
 let dump_to = 6e-9
-let start_from = 20e-9
+let start_from = 30e-9
 let first = 60
 let count = 8
 foreach branch 1p 1n 2p 2n

@@ -1,478 +1,577 @@
-frontend_noise: input-referred noise estimate of integrator1 with shaped_dac and bias
+frontend_noise : input-referred noise estimate of the front end
 * ----------------------------------------------------------------------------
-* frontend_noise.sp : front-end input noise, estimate from .noise
+* frontend_noise.sp : input-referred noise estimate of the front end
 * ----------------------------------------------------------------------------
-* The figure is an estimate. ngspice has no periodic noise analysis and its
-* devices are silent in transient, so the clocked front end is frozen in
-* turn at ramp levels spread evenly over one ramp, and the input-referred
-* spectra are averaged with time weights (stationary part). The per-pulse
-* area errors that a held ramp cannot show (ramp width, crossings, I_f hold,
-* pair gate refresh) are computed from .noise spectra of the ramp node and of
-* the pairs and from kT/C of the sampled nodes, referred to the input as a
-* white sequence (in-band share sqrt(2 T 16 kHz)), and added as a root sum of
-* squares. A differential area error of one pulse moves both outputs, so it
-* is referred to the input through 2 I_b R_in.
-*
-* Every element that fixes the operating point is a noiseless bench element
-* (B and G sources, noisy=0 resistors). Each servo has its corner far below
-* 20 Hz, so it holds the DC level and leaves the band alone.
+* The figure is an estimate. The front end is held at ramp levels across one
+* period with the data high, and the .noise spectra are weighted by the time
+* spent at each level. The ramp current, the level taps and the refresh of
+* the ramp copies act once per pulse, so they are added from their own
+* spectra as a root sum of squares. Because the data is held, slow noise of
+* the ramp current, the level string and the tail counts as it would at a
+* full-scale input.
 
-* ---------------------------------------------------------------- supplies
-Vdd    vdd    0  {vdd}
-Vss    vss    0  0
-Vref   vref   0  {vref}
+.param period      = 488.28125n
+.param width       = 238n
+.param coupling    = 0.93
+.param levels      = 24
+.param split_step  = 4
+.param band_low    = 20
+.param band_high   = 16k
+.param band_points = 10
+.param aliases     = {floor(levels*period/(8*width))}
+.param ramp_code   = 128
+.param loop_code   = 8
+.param hold        = 1
+.param free        = 1e15
+.param tap_hold    = 1
+.param tap_free    = 1e-18
+.param divider     = 1g
+.param servo_r     = 1g
+.param servo_c     = 1
+.param servo_diff  = 1m
+.param servo_mode  = 1
+.param check_input = 10m
+.param copy_freq   = 1meg
+.param op_limit    = 20m
+.param rin_limit   = 0.05
 
-* ---------------------------------------------------------------- input
-* one source split by noiseless halves, 1 kOhm per side
-Vsrc   vs     0  dc 0 ac 1
-Einp   einp   vref  vs 0  0.5
-Einn   einn   vref  vs 0 -0.5
-Rsp    einp   vinp  1k noisy=0
-Rsn    einn   vinn  1k noisy=0
+.csparam period      = {period}
+.csparam ramp_time   = {2*width}
+.csparam coupling    = {coupling}
+.csparam levels      = {levels}
+.csparam split_step  = {split_step}
+.csparam band_low    = {band_low}
+.csparam band_high   = {band_high}
+.csparam band_points = {band_points}
+.csparam aliases     = {aliases}
+.csparam hold        = {hold}
+.csparam free        = {free}
+.csparam tap_free    = {tap_free}
+.csparam check_input = {check_input}
+.csparam copy_freq   = {copy_freq}
+.csparam reference   = {vref}
+.csparam op_limit    = {op_limit}
+.csparam rin_limit   = {rin_limit}
 
-* ---------------------------------------------------------------- static logic
-* clock held low: reset, refresh, plate step and dump all idle, ramp running
-Vck    ckx    0  0
-Rck    ckx    clk  200
-Vd     d      0  {vdd}
-Vdb    db     0  0
-Ven    en     0  {vdd}
-Vrdy   ready  0  {vdd}
-Vc0    code0  0  0
-Vc1    code1  0  {vdd}
-Vc2    code2  0  {vdd}
-Vc3    code3  0  0
+* ============================================================================
+* Supply, reference and input
+* ============================================================================
+* One floating source drives the input, centred on vref by two noiseless
+* resistors, so the input is purely differential.
+vsupply    vdd  0 {vdd}
+vreference vref 0 {vref}
+vinput     inputp inputn dc 0 ac 1
+rcentrep   inputp vref {hold} noisy=0
+rcentren   inputn vref {hold} noisy=0
+vsensep    inputp vinp 0
+vsensen    inputn vinn 0
 
-* ---------------------------------------------------------------- cells
-xint1  vdd vss vinp vinn sum1p sum1n out1p out1n rgp rgn vref ibias1 iref1
-+      code0 code1 code2 code3 integrator1
-xdac   vdd vss clk d db vref irefd irampd ifp trk dac1p dac1n out2p out2n shaped_dac
-xbias  vdd vss vref clk en ready code0 code1 code2 code3 ifp ibias1 ibias2
-+      iref1 iref2 irefd irampb tune trk bias
+* ============================================================================
+* Static logic and codes
+* ============================================================================
+* Clock low, so the DAC is neither reset nor dumped, data high into out1p,
+* tuning comparator idle, both banks at mid-scale.
+vclock     clk    0 0
+vdata      d      0 {vdd}
+vdatab     db     0 0
+vstrobe    strobe 0 0
 
-* ammeters between the cells
-Vam1p  dac1p  sum1p  0
-Vam1n  dac1n  sum1n  0
-Vamr   irampd irampb 0
+vramp7     ramp_code7 0 {vdd*(floor(ramp_code/128) - 2*floor(ramp_code/256))}
+vramp6     ramp_code6 0 {vdd*(floor(ramp_code/64) - 2*floor(ramp_code/128))}
+vramp5     ramp_code5 0 {vdd*(floor(ramp_code/32) - 2*floor(ramp_code/64))}
+vramp4     ramp_code4 0 {vdd*(floor(ramp_code/16) - 2*floor(ramp_code/32))}
+vramp3     ramp_code3 0 {vdd*(floor(ramp_code/8) - 2*floor(ramp_code/16))}
+vramp2     ramp_code2 0 {vdd*(floor(ramp_code/4) - 2*floor(ramp_code/8))}
+vramp1     ramp_code1 0 {vdd*(floor(ramp_code/2) - 2*floor(ramp_code/4))}
+vramp0     ramp_code0 0 {vdd*(ramp_code - 2*floor(ramp_code/2))}
+vloop3     loop_code3 0 {vdd*(floor(loop_code/8) - 2*floor(loop_code/16))}
+vloop2     loop_code2 0 {vdd*(floor(loop_code/4) - 2*floor(loop_code/8))}
+vloop1     loop_code1 0 {vdd*(floor(loop_code/2) - 2*floor(loop_code/4))}
+vloop0     loop_code0 0 {vdd*(loop_code - 2*floor(loop_code/2))}
 
-* ---------------------------------------------------------------- integrator2 stand-ins
-* closed-loop output resistance of integrator2 on the T-network inputs
-Rtgp   rgp    vref  1k noisy=0
-Rtgn   rgn    vref  1k noisy=0
-* summing nodes of integrator2 held at vref
-Vs2p   out2p  vref  0
-Vs2n   out2n  vref  0
-* bias inputs of integrator2, diode level
-Vb2    ibias2 0  0.5
-Vr2    iref2  0  0.5
-Ctune  tune   0  5f
+* ============================================================================
+* Blocks, wired as in the top cell
+* ============================================================================
+xbias vdd 0 vref ibias1 ibias2 iref1 iref2 irefd iramp bias
+xdac  vdd 0 clk d db vref irefd iramp ramp_code7 ramp_code6 ramp_code5 ramp_code4
++ ramp_code3 ramp_code2 ramp_code1 ramp_code0 strobe tune dac1p dac1n dac2p dac2n
++ shaped_dac
+vmeter1p   dac1p sum1p 0
+vmeter1n   dac1n sum1n 0
+vmeter2p   dac2p sum2p 0
+vmeter2n   dac2n sum2n 0
+xint1 vdd 0 vinp vinn sum1p sum1n out1p out1n out2n out2p vref ibias1 iref1
++ loop_code0 loop_code1 loop_code2 loop_code3 integrator1
+xint2 vdd 0 out1p out1n sum2p sum2n out2p out2n vref ibias2 iref2
++ loop_code0 loop_code1 loop_code2 loop_code3 integrator2
 
-* ---------------------------------------------------------------- ramp level and node probes
-Vforce xdac.ramp 0 dc 0.45 ac 0
-Igh    0 xdac.gh dc 0 ac 0
-Irn    0 xdac.rn dc 0 ac 0
-Iv2n   0 xdac.v2n dc 0 ac 0
-Irp    0 xdac.rp dc 0 ac 0
-Iv1p   0 xdac.v1p dc 0 ac 0
+* ============================================================================
+* Ramp held at one level
+* ============================================================================
+* The ramp node is held through a noiseless resistor, whose voltage is the
+* ramp current noise. Each copy sits on its refresh level plus the coupled
+* ramp, so in band it follows its string tap as the sampled copy does.
+vramp      ramphold 0 0
+rramp      ramphold iramp {hold} noisy=0
+vcopy1     xdac.g1 copy1 0
+rcopy1     copy1 xdac.r1 {hold} noisy=0
+vcopy2     xdac.g2 copy2 0
+rcopy2     copy2 xdac.r2 {hold} noisy=0
+vcopy3     xdac.g3 copy3 0
+rcopy3     copy3 xdac.r3 {hold} noisy=0
+icopy1     0 xdac.g1 dc 0 ac 0
+icopy2     0 xdac.g2 dc 0 ac 0
 
-* ---------------------------------------------------------------- servos
-* integrator1: (voutp - voutn) low-passed at 0.16 nHz back into the
-* summing nodes, loop crossover near 0.1 Hz
-Bsvi   esvi   0  v = v(out1p) - v(out1n)
-Rsvi   esvi   lsvi  1G noisy=0
-Csvi   lsvi   0  1
-Gsvp   sum1p  0  lsvi 0  1m
-Gsvn   0  sum1n  lsvi 0  1m
+* Level taps, held in band during the level sweep only, because their noise
+* moves the crossings and is taken with its crossing weight instead
+ctop       xdac.top 0 {tap_hold}
+ctap1      xdac.t1  0 {tap_hold}
+ctap2      xdac.r2  0 {tap_hold}
+ctap3      xdac.r1  0 {tap_hold}
+ctap4      xdac.r3  0 {tap_hold}
 
-* period reference: the replica and its hold never run with the clock
-* stopped, so ifp is moved until the ramp sources carry the target current.
-* The sign follows the period loop itself: too much ramp current raises ifp.
-Vitg   itg    0  dc 8u
-Bsvf   esvf   0  v = (v(itg) - i(Vforce))*1e6
-Rsvf   esvf   lsvf  1G noisy=0
-Csvf   lsvf   0  1
-Gsvf   ifp    0  lsvf 0  1u
-.nodeset v(xdac.q)=0 v(xdac.qb)={vdd}
-.nodeset v(out1p)={vref} v(out1n)={vref} v(sum1p)={vref} v(sum1n)={vref}
+* (top + r1)/2 - (t1 + r2)/2 is half of V2 - V1 at the copies
+rmidtop    xdac.top levelhigh {divider} noisy=0
+rmidr1     xdac.r1  levelhigh {divider} noisy=0
+rmidt1     xdac.t1  levellow  {divider} noisy=0
+rmidr2     xdac.r2  levellow  {divider} noisy=0
 
-* I_f hold: gate of the ramp sources on the I_f diode
-Bsvh   esvh   0  v = v(irampd) - v(xdac.gh)
-Rsvh   esvh   lsvh  1G noisy=0
-Csvh   lsvh   0  1
-Gsvh   0  xdac.gh  lsvh 0  1u
+* ============================================================================
+* DC servos
+* ============================================================================
+* A held ramp leaves the DAC's sinks on or off for good, and nothing in the
+* open loop centres the integrators. Each servo below senses through a pole
+* at 0.16 nHz and feeds an ideal current into the summing nodes, which holds
+* the operating point and leaves every loop open above 0.1 Hz.
+gdiff1     0 sdiff1 out1p out1n {1/servo_r}
+rdiff1     sdiff1 0 {servo_r} noisy=0
+cdiff1     sdiff1 0 {servo_c}
+gdiff1p    sum1p 0 sdiff1 0 {servo_diff}
+gdiff1n    0 sum1n sdiff1 0 {servo_diff}
 
-* pair gates: refreshed with the ramp and the plates at zero, so each keeps
-* its refresh level plus the later step of its coupled plate
-Bsrn   esrn   0  v = v(xdac.vsn) + v(xdac.ramp) - v(xdac.rn)
-Rsrn   esrn   lsrn  1G noisy=0
-Csrn   lsrn   0  1
-Gsrn   0  xdac.rn  lsrn 0  1u
-Bs2n   es2n   0  v = v(xdac.vsn) + v(xdac.v2t) - v(xdac.v2n)
-Rs2n   es2n   ls2n  1G noisy=0
-Cs2n   ls2n   0  1
-Gs2n   0  xdac.v2n  ls2n 0  1u
-Bsrp   esrp   0  v = v(xdac.vsp) + v(xdac.ramp) - v(xdac.rp)
-Rsrp   esrp   lsrp  1G noisy=0
-Csrp   lsrp   0  1
-Gsrp   0  xdac.rp  lsrp 0  1u
-Bs1p   es1p   0  v = v(xdac.vsp) + v(xdac.v1t) - v(xdac.v1p)
-Rs1p   es1p   ls1p  1G noisy=0
-Cs1p   ls1p   0  1
-Gs1p   0  xdac.v1p  ls1p 0  1u
+gmode1p    0 smode1 sum1p vref {0.5/servo_r}
+gmode1n    0 smode1 sum1n vref {0.5/servo_r}
+rmode1     smode1 0 {servo_r} noisy=0
+cmode1     smode1 0 {servo_c}
+gmode1a    sum1p 0 smode1 0 {servo_mode}
+gmode1b    sum1n 0 smode1 0 {servo_mode}
 
-* ---------------------------------------------------------------- probes
-* differential DAC current (1 V per uA) and ramp node current (1 V per uA)
-Hi1p   hi1p   0  Vam1p  1e6
-Hi1n   hi1n   0  Vam1n  1e6
-Hramp  hramp  0  Vforce 1e6
+gdiff2     0 sdiff2 out2p out2n {1/servo_r}
+rdiff2     sdiff2 0 {servo_r} noisy=0
+cdiff2     sdiff2 0 {servo_c}
+gdiff2p    sum2p 0 sdiff2 0 {servo_diff}
+gdiff2n    0 sum2n sdiff2 0 {servo_diff}
 
-* ---------------------------------------------------------------- input resistor check
-* R_in alone: 10 units per side between noiseless halves and vref
-Vrc    rcs    0  dc 0.1 ac 1
-Ercp   rcp0   vref  rcs 0  0.5
-Ercn   rcn0   vref  rcs 0 -0.5
-xrcp0  rcp1   rcp0  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp1  rcp2   rcp1  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp2  rcp3   rcp2  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp3  rcp4   rcp3  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp4  rcp5   rcp4  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp5  rcp6   rcp5  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp6  rcp7   rcp6  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp7  rcp8   rcp7  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp8  rcp9   rcp8  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcp9  rcpe   rcp9  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn0  rcn1   rcn0  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn1  rcn2   rcn1  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn2  rcn3   rcn2  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn3  rcn4   rcn3  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn4  rcn5   rcn4  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn5  rcn6   rcn5  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn6  rcn7   rcn6  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn7  rcn8   rcn7  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn8  rcn9   rcn8  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-xrcn9  rcne   rcn9  vss sky130_fd_pr__res_high_po_0p69 L=52 mult=1 m=1
-Vrcp   rcpe   vref  0
-Vrcn   rcne   vref  0
-Hrcp   hrcp   0  Vrcp 1e6
-Hrcn   hrcn   0  Vrcn 1e6
-
-* circuit temperature in degrees C, for kT/C and the resistor check
-Btemp  tempc  0  v = temper
+gmode2p    0 smode2 sum2p vref {0.5/servo_r}
+gmode2n    0 smode2 sum2n vref {0.5/servo_r}
+rmode2     smode2 0 {servo_r} noisy=0
+cmode2     smode2 0 {servo_c}
+gmode2a    sum2p 0 smode2 0 {servo_mode}
+gmode2b    sum2n 0 smode2 0 {servo_mode}
 
 .control
 set num_threads=1
-* results are kept in the const plot, which every analysis plot can read
 setplot const
 
-* ============================================================== constants
-let fclk   = 2.048e6
-let tclk   = 1/fclk
-let fband  = 16e3
-let boltz  = 1.380649e-23
-let trst   = 15e-9
-let nlev   = 24
-let inband = sqrt(2*tclk*fband)
+* Integrator devices by noise term. A device missing from these lists is
+* counted in the DAC term.
+set amp_nmos    = ( xm1n xm1p xmb1 xmb2 xmb3 xmb4 xmb5 xmc1a xmc1b xmc2n xmc2p xmo1 xmo2 )
+set amp_pmos    = ( xm2n xm2p xmd1 xml1 xml2 )
+set bank_nmos   = ( xmrnn xmrnp xmsnn xmsnp )
+set bank_pmos   = ( xmrpn xmrpp xmspn xmspp )
+set int1_fixed  = ( xrcp xrcn xrzp xrzn xrsp0 xrsp1 xrsn0 xrsn1 )
+set int2_fixed  = ( xrzp xrzn xrz2p xrz2n xrsp0 xrsp1 xrsn0 xrsn1 )
 
-* ============================================================== input resistors
+let fs         = 1/period
+let band_width = band_high - band_low
+let ramp_step  = ramp_time/levels
+
+* ============================================================================
+* Operating point at reset
+* ============================================================================
+* A small differential input gives R_in from the input current, since the
+* servo keeps the summing nodes together.
+alter vinput dc = $&check_input
 op
-let t_i = i(Vrcp)
-let t_vr = v(vref)
-let t_tc = v(tempc)
-set p = $curplot
+set reset_plot = $curplot
+let t_rin   = check_input/(i(vsensep) - i(vsensen))
+let t_high  = v(xdac.top) - v(xdac.r3)
+let t_v1    = v(xdac.t1) - v(xdac.r1)
+let t_v2    = v(xdac.top) - v(xdac.r2)
 setplot const
-let rin = 0.05/{$p}.t_i
-let vr = {$p}.t_vr
-let tkelvin = {$p}.t_tc + 273.15
-destroy $p
-noise v(hrcp,hrcn) Vrc lin 800 20 16k
-set p = $curplot
-setplot const
-let vn_rin = {$p}.inoise_total
-let vn_rin_4ktr = sqrt(4*boltz*tkelvin*2*rin*(fband - 20))
-let rin_ratio = vn_rin/vn_rin_4ktr
-destroy all
+let rin       = {$reset_plot}.t_rin
+let ramp_high = {$reset_plot}.t_high
+let v1        = {$reset_plot}.t_v1
+let v2        = {$reset_plot}.t_v2
+let kelvin_t  = @rcentrep[temp] + 273.15
 
-* ============================================================== ramp node, hold node and ramp gm
-alter Vsrc ac = 0
-alter Vrc ac = 0
-alter Vforce ac = 1
-ac lin 1 1meg 1meg
-let t_c = abs(imag(i(Vforce)))/(2*pi*1e6)
-set p = $curplot
-setplot const
-let c_ramp = {$p}.t_c
-alter Vforce ac = 0
-alter Igh ac = 1
-ac lin 1 1meg 1meg
-let t_c = 1/(2*pi*1e6*abs(v(xdac.gh)))
-let t_g = abs(i(Vforce))/abs(v(xdac.gh))
-set p = $curplot
-setplot const
-let c_hold = {$p}.t_c
-let gm_ramp = {$p}.t_g
-alter Igh ac = 0
-foreach node rn v2n rp v1p
-  alter I$node ac = 1
-  ac lin 1 1meg 1meg
-  let t_c = 1/(2*pi*1e6*abs(v(xdac.$node)))
-  set p = $curplot
-  setplot const
-  let c_$node = {$p}.t_c
-  alter I$node ac = 0
-end
-alter Vsrc ac = 1
-destroy all
+* tuning brings the copies to top - r3 at the end of the ramp
+let slope     = ramp_high/ramp_time
+destroy $reset_plot
+alter vinput dc = 0
 
-* the replica holds I_f at the charge of the ramp node over one period
-let slope = vr*fclk
-let i_f = c_ramp*slope
-alter Vitg dc = $&i_f
-
-* ============================================================== flat top
-op
-let t_ib = (i(Vam1n) - i(Vam1p))/2
-let t_ir = i(Vforce)
-let t_if = i(Vamr)
-let t_v1 = v(xdac.v1t)
-let t_v2 = v(xdac.v2t)
-set p = $curplot
-setplot const
-let i_b = {$p}.t_ib
-let i_ramp = {$p}.t_ir
-let i_fmeas = {$p}.t_if
-let v1 = {$p}.t_v1
-let v2 = {$p}.t_v2
-let fullscale = i_b*rin
-destroy all
-
-* ============================================================== stationary part
-* uniform levels over the ramp, then the reset interval at zero
-let top = vr*(1 - trst/tclk)
-let wramp = (1 - trst/tclk)/nlev
-let psd_sum = 0
-let bad = 0
-let idacs = vector(nlev)
+* ============================================================================
+* Level sweep
+* ============================================================================
+* Level 0 is the reset and the time outside the ramp, levels 1 to N split
+* the ramp evenly. Each level gives the DAC current, an operating point check
+* and the input-referred spectrum. Every few levels the spectrum is split by
+* device into R_in, integrator1 and integrator2, and the split holds until
+* the next one. The rest is the DAC with its bias.
+let sink       = vector(levels + 1)
+let ramp_sum   = 0
+let sweep_all  = 0
+let sweep_rin  = 0
+let sweep_int1 = 0
+let sweep_int2 = 0
+let op_bad     = 0
+let next_split = 0
 let k = 0
-while k le nlev
-  if k lt nlev
-    let lev = (k + 0.5)*top/nlev
-    let wt = wramp
+while k le levels
+  if k eq 0
+    let level  = 0
+    let weight = 1 - ramp_time/period
   else
-    let lev = 0
-    let wt = trst/tclk
+    let level  = (k - 0.5)*ramp_high/levels
+    let weight = ramp_step/period
   end
-  alter Vforce dc = $&lev
+  let ramp_level = level/coupling
+  alter vramp dc = $&ramp_level
+  alter vcopy1 dc = $&level
+  alter vcopy2 dc = $&level
+  alter vcopy3 dc = $&level
+
   op
-  let t_dp = abs(v(out1p) - vr)
-  let t_dn = abs(v(out1n) - vr)
-  let t_df = abs(i(Vforce)/i_f - 1)
-  let t_id = (i(Vam1n) - i(Vam1p))*1e6
-  set p = $curplot
+  set point_plot = $curplot
+  let t_sink = i(vmeter1n) - i(vmeter1p)
+  let t_ramp = i(vramp)
+  let t_off  = vecmax(abs(v(out1p) - v(out1n))) + vecmax(abs(v(out2p) - v(out2n)))
+  let t_cm1  = abs((v(sum1p) + v(sum1n))/2 - reference)
+  let t_cm2  = abs((v(sum2p) + v(sum2n))/2 - reference)
+  let t_cm   = vecmax(t_cm1) + vecmax(t_cm2)
   setplot const
-  let dvp = {$p}.t_dp
-  let dvn = {$p}.t_dn
-  let dif = {$p}.t_df
-  let idac = {$p}.t_id
-  if k lt nlev
-    let idacs[$&k] = idac
+  let sink[k] = {$point_plot}.t_sink
+  if k gt 0
+    let ramp_sum = ramp_sum + {$point_plot}.t_ramp
   end
-  if dvp gt 0.05 or dvn gt 0.05 or dif gt 0.02
-    let bad = bad + 1
+  let point_error = vecmax({$point_plot}.t_off) + vecmax({$point_plot}.t_cm)
+  if point_error gt op_limit
+    let op_bad = op_bad + 1
   end
-  noise v(out1p,out1n) Vsrc lin 800 20 16k
-  set p = $curplot
+  destroy $point_plot
+
+  if k eq next_split
+    set summary = 1
+  else
+    set summary = ""
+  end
+  noise v(out2p,out2n) vinput dec $&band_points $&band_low $&band_high $summary
+  set totals_plot = $curplot
+  setplot previous
+  set spectra_plot = $curplot
+  if k eq 0
+    let nf = length(frequency)
+    let last = nf - 1
+    let t_weight = frequency*ln(10)/band_points
+    let t_weight[0] = t_weight[0]/2
+    let t_weight[last] = t_weight[last]/2 + band_high - frequency[last]
+    setplot const
+    let band_weight = {$spectra_plot}.t_weight
+    let band_count  = length(band_weight)
+    setplot $spectra_plot
+  end
+  let part_all = mean(inoise_spectrum^2*band_weight)*band_count
+
+  if k eq next_split
+    let gain = onoise_spectrum/inoise_spectrum
+    let iweight = band_weight/gain^2
+    let part_rin = 0
+    foreach side p n
+      let unit = 0
+      while unit lt 10
+        let part_rin = part_rin + mean(onoise_r.xint1.xri{$side}{$&unit}.x0.rbody^2*iweight)*band_count
+        let part_rin = part_rin + mean(onoise_r.xint1.xri{$side}{$&unit}.x0.rhead^2*iweight)*band_count
+        let unit = unit + 1
+      end
+    end
+
+    foreach cell 1 2
+      let part = 0
+      foreach device $amp_nmos
+        let part = part + mean(onoise.m.xint{$cell}.{$device}.msky130_fd_pr__nfet_01v8_lvt^2*iweight)*band_count
+      end
+      foreach device $amp_pmos
+        let part = part + mean(onoise.m.xint{$cell}.{$device}.msky130_fd_pr__pfet_01v8_lvt^2*iweight)*band_count
+      end
+      foreach bit 0 1 2 3
+        foreach device $bank_nmos
+          let part = part + mean(onoise.m.xint{$cell}.{$device}{$bit}.msky130_fd_pr__nfet_01v8_lvt^2*iweight)*band_count
+        end
+        foreach device $bank_pmos
+          let part = part + mean(onoise.m.xint{$cell}.{$device}{$bit}.msky130_fd_pr__pfet_01v8_lvt^2*iweight)*band_count
+        end
+      end
+      if $cell = 1
+        set fixed  = ( $int1_fixed )
+        set short  = ( xrap xran )
+        set long   = ( xrbp xrbn )
+        let length_short = 10
+        let length_long  = 40
+      else
+        set fixed  = ( $int2_fixed )
+        set short  = ( xrip xrin )
+        set long   = ( )
+        let length_short = 8
+        let length_long  = 0
+      end
+      foreach device $fixed
+        let part = part + mean(onoise_r.xint{$cell}.{$device}.x0.rbody^2*iweight)*band_count
+        let part = part + mean(onoise_r.xint{$cell}.{$device}.x0.rhead^2*iweight)*band_count
+      end
+      foreach device $short
+        let unit = 0
+        while unit lt length_short
+          let part = part + mean(onoise_r.xint{$cell}.{$device}{$&unit}.x0.rbody^2*iweight)*band_count
+          let part = part + mean(onoise_r.xint{$cell}.{$device}{$&unit}.x0.rhead^2*iweight)*band_count
+          let unit = unit + 1
+        end
+      end
+      foreach device $long
+        let unit = 0
+        while unit lt length_long
+          let part = part + mean(onoise_r.xint{$cell}.{$device}{$&unit}.x0.rbody^2*iweight)*band_count
+          let part = part + mean(onoise_r.xint{$cell}.{$device}{$&unit}.x0.rhead^2*iweight)*band_count
+          let unit = unit + 1
+        end
+      end
+      let part_int{$cell} = part
+    end
+
+    setplot const
+    let split_rin  = {$spectra_plot}.part_rin
+    let split_int1 = {$spectra_plot}.part_int1
+    let split_int2 = {$spectra_plot}.part_int2
+    let next_split = next_split + split_step
+  end
+
   setplot const
-  let vlev = {$p}.inoise_total
-  let psd_sum = psd_sum + wt*vlev^2
-  let vlev_uv = vlev*1e6
-  echo "level $&lev V: dac $&idac uA, output offsets $&dvp $&dvn V, noise $&vlev_uv uV"
-  destroy all
+  let sweep_all  = sweep_all  + weight*{$spectra_plot}.part_all
+  let sweep_rin  = sweep_rin  + weight*split_rin
+  let sweep_int1 = sweep_int1 + weight*split_int1
+  let sweep_int2 = sweep_int2 + weight*split_int2
+  if k eq 0
+    let rin_band = split_rin
+  end
+  destroy $spectra_plot $totals_plot
   let k = k + 1
 end
-let vn_stat = sqrt(psd_sum)
+let sweep_dac = sweep_all - sweep_rin - sweep_int1 - sweep_int2
+let i_ramp    = ramp_sum/levels
 
-* crossings where the DAC current passes half way between off and peak,
-* so that a shifted pair threshold is measured where it really switches
-let peak = vecmax(idacs)
-let nlast = nlev - 1
-let half1 = (idacs[0] + peak)/2
-let half2 = (idacs[$&nlast] + peak)/2
-let x1 = -1
-let x2 = -1
-let j = 1
-while j lt nlev
-  let jm = j - 1
-  let a = idacs[$&jm]
-  let b = idacs[$&j]
-  if x1 lt 0 and a lt half1 and b ge half1
-    let x1 = jm + (half1 - a)/(b - a)
-  end
-  if x1 ge 0 and a ge half2 and b lt half2
-    let x2 = jm + (a - half2)/(a - b)
-  end
-  let j = j + 1
+* ============================================================================
+* Pulse shape
+* ============================================================================
+* The DAC current above its reset value is the bump. Its area sets the full
+* scale, its peak the current that a threshold shift moves, and its edges
+* weight the tap noise at the two crossings.
+let bump  = sink - sink[0]
+let times = (vector(levels + 1) - 0.5)*ramp_step
+let area  = mean(bump)*(levels + 1)*ramp_step
+let peak  = vecmax(bump)
+let fullscale = area*rin/period
+let step_up   = vector(levels + 1)*0
+let k = 1
+while k le levels
+  let km = k - 1
+  let step_up[k] = bump[k] - bump[km]
+  let k = k + 1
 end
-if x1 lt 0 or x2 lt 0
-  echo "error: no DAC pulse across the ramp"
-  let bad = bad + 1
-  let lev1 = v1
-  let lev2 = v2
-else
-  let lev1 = (x1 + 0.5)*top/nlev
-  let lev2 = (x2 + 0.5)*top/nlev
+let edge_times = times - ramp_step/2
+let rising  = step_up*(step_up gt 0)
+let falling = -step_up*(step_up lt 0)
+let rising  = rising/(mean(rising)*(levels + 1))
+let falling = falling/(mean(falling)*(levels + 1))
+
+* input volts per volt of threshold shift, and per ampere of ramp current
+let gain_threshold = rin*peak/(slope*period)
+let gain_ramp      = rin/(i_ramp*period)
+
+* Window of each term at the clock multiples. The bump is known at the level
+* steps only, so the multiples stop at a quarter of the level rate.
+let window_ramp = vector(aliases)
+let window_rise = vector(aliases)
+let window_fall = vector(aliases)
+let m = 0
+while m lt aliases
+  let omega = 2*pi*(m + 1)*fs
+  let real_part = mean(bump*cos(omega*times))*(levels + 1)*ramp_step
+  let imag_part = mean(bump*sin(omega*times))*(levels + 1)*ramp_step
+  let window_ramp[m] = real_part^2 + imag_part^2
+  let real_part = mean(rising*cos(omega*edge_times))*(levels + 1)
+  let imag_part = mean(rising*sin(omega*edge_times))*(levels + 1)
+  let window_rise[m] = real_part^2 + imag_part^2
+  let real_part = mean(falling*cos(omega*edge_times))*(levels + 1)
+  let imag_part = mean(falling*sin(omega*edge_times))*(levels + 1)
+  let window_fall[m] = real_part^2 + imag_part^2
+  let m = m + 1
 end
 
-* ============================================================== crossings
-* each pair where it switches, referred to the ramp through the DAC current;
-* the transition spans 2 I_b of differential current at the slope found.
-* For white pair noise this overlaps the levels near V1 and V2 in the
-* stationary part, so the sum is an upper bound.
-alter Vsrc ac = 0
-let sig_cross = 0
-foreach thr 1 2
-  if $thr = 1
-    let lev = lev1
-  else
-    let lev = lev2
-  end
-  alter Vforce dc = $&lev
-  noise v(hi1n,hi1p) Vforce dec 20 1k 1g
-  setplot previous
-  set p = $curplot
-  setplot const
-  let fr = {$p}.frequency
-  let sin = {$p}.inoise_spectrum
-  let sout = {$p}.onoise_spectrum
-  let gdac = sout[0]/sin[0]*1e-6
-  let t_tr = 2*i_b/gdac/slope
-  let fhi = 10/t_tr
-  let y = sin^2/(1 + (pi*fr*t_tr)^2)*(fr gt fband)*(fr lt fhi)
-  let nm = length(fr) - 1
-  let nm1 = nm - 1
-  let df = fr[1,$&nm] - fr[0,$&nm1]
-  let ym = (y[1,$&nm] + y[0,$&nm1])/2
-  let sig_v = sqrt(mean(df*ym)*nm)
-  let sig_t = sig_v/slope
-  let sig_u = 2*i_b*rin*sig_t/tclk
-  let sig_cross = sig_cross + sig_u^2
-  let gd_us = gdac*1e6
-  let tr_ns = t_tr*1e9
-  let sv_uv = sig_v*1e6
-  let st_ps = sig_t*1e12
-  echo "crossing{$thr}_gain_us = $&gd_us"
-  echo "crossing{$thr}_transition_ns = $&tr_ns"
-  echo "crossing{$thr}_sigma_uv = $&sv_uv"
-  echo "crossing{$thr}_sigma_ps = $&st_ps"
-  destroy all
-end
-let sig_cross = sqrt(sig_cross)
+* ============================================================================
+* Ramp width
+* ============================================================================
+* Only the charge that the ramp source puts on C_r while the bump flows moves
+* the area, so its current noise is weighted by the bump itself: in band as
+* a slope error, and at each clock multiple as a sampled one.
+let middle = ramp_high/2
+let ramp_level = middle/coupling
+alter vramp dc = $&ramp_level
+alter vcopy1 dc = $&middle
+alter vcopy2 dc = $&middle
+alter vcopy3 dc = $&middle
 
-* ============================================================== ramp width
-* ramp source current noise integrated on the ramp node from the end of the
-* reset to the second crossing
-alter Vforce dc = $&lev2
-noise v(hramp) Vforce dec 20 20 1g
+noise v(ramphold,iramp) vinput dec $&band_points $&band_low $&band_high
+set totals_plot = $curplot
 setplot previous
-set p = $curplot
+set spectra_plot = $curplot
+let t_band = mean((onoise_spectrum/hold)^2*band_weight)*band_count
 setplot const
-let fr = {$p}.frequency
-let si = ({$p}.onoise_spectrum*1e-6)^2
-let t2 = lev2/slope
-let y = si*t2^2/(1 + (pi*fr*t2)^2)
-let nm = length(fr) - 1
-let nm1 = nm - 1
-let df = fr[1,$&nm] - fr[0,$&nm1]
-let ym = (y[1,$&nm] + y[0,$&nm1])/2
-let sig_vr = sqrt(mean(df*ym)*nm)/c_ramp
-let sig_tr = sig_vr/slope
-let sig_width = 2*i_b*rin*sig_tr/tclk
-let nw = 94
-let si_white = sqrt(si[$&nw])
-destroy all
+let ramp_inband = {$spectra_plot}.t_band
+destroy $spectra_plot $totals_plot
 
-* ============================================================== hold
-* kT/C on the hold node, through the ramp sources' gm/I
-let sig_gh = sqrt(boltz*tkelvin/c_hold)
-let eps_hold = sig_gh*gm_ramp/i_ramp
-let sig_hold = i_b*rin*eps_hold
+let alias_top = aliases*fs
+noise v(ramphold,iramp) vinput lin $&aliases $&fs $&alias_top
+set totals_plot = $curplot
+setplot previous
+set spectra_plot = $curplot
+let t_alias = mean((onoise_spectrum/hold)^2*window_ramp)*aliases
+let t_white = onoise_spectrum[0]/hold
+setplot const
+let ramp_alias   = {$spectra_plot}.t_alias
+let ramp_density = {$spectra_plot}.t_white
+destroy $spectra_plot $totals_plot
 
-* ============================================================== refresh
-* each period the pair gates are refreshed, so the kT/C left on the two
-* gates of a pair is a fresh threshold error at every crossing
-let sig_thr1 = sqrt(boltz*tkelvin*(1/c_rp + 1/c_v1p))
-let sig_thr2 = sqrt(boltz*tkelvin*(1/c_rn + 1/c_v2n))
-let sig_refresh = 2*i_b*rin*sqrt(sig_thr1^2 + sig_thr2^2)/slope/tclk
+let power_ramp = gain_ramp^2*(area^2*ramp_inband + 2*band_width*ramp_alias)
 
-* ============================================================== totals
-let noise_stat  = vn_stat*1e6
-let noise_width = sig_width*inband*1e6
-let noise_cross = sig_cross*inband*1e6
-let noise_hold  = sig_hold*inband*1e6
-let noise_refr  = sig_refresh*inband*1e6
-let noise_rin   = vn_rin*1e6
-let noise_total = sqrt(noise_stat^2 + noise_width^2 + noise_cross^2 + noise_hold^2 + noise_refr^2)
+* ============================================================================
+* Level taps
+* ============================================================================
+* Slow tap noise moves V2 - V1 and so both crossings at once. Fast tap noise
+* is seen through the edge at each crossing, while the floating copy holds
+* what it sampled, and the copy's own share is the refresh term below.
+alter ctop  = $&tap_free
+alter ctap1 = $&tap_free
+alter ctap2 = $&tap_free
+alter ctap3 = $&tap_free
+alter ctap4 = $&tap_free
 
-let c_ramp_pf  = c_ramp*1e12
-let c_hold_pf  = c_hold*1e12
-let i_f_ua     = i_f*1e6
-let i_fmeas_ua = i_fmeas*1e6
-let i_ramp_ua  = i_ramp*1e6
-let i_b_ua     = i_b*1e6
-let rin_kohm   = rin*1e-3
-let temp_c     = tkelvin - 273.15
-let slope_vus  = slope*1e-6
-let gmi        = gm_ramp/i_ramp
-let t2_ns      = t2*1e9
-let sig_vr_uv  = sig_vr*1e6
-let sig_tr_ps  = sig_tr*1e12
-let sig_gh_uv  = sig_gh*1e6
-let eps_ppm    = eps_hold*1e6
-let si_pa      = si_white*1e12
-let thr1_uv    = sig_thr1*1e6
-let thr2_uv    = sig_thr2*1e6
-let c_gate_pf  = (c_rn + c_v2n + c_rp + c_v1p)/4*1e12
+noise v(levelhigh,levellow) vinput dec $&band_points $&band_low $&band_high
+set totals_plot = $curplot
+setplot previous
+set spectra_plot = $curplot
+let t_band = mean((2*onoise_spectrum)^2*band_weight)*band_count
+setplot const
+let taps_inband = {$spectra_plot}.t_band
+destroy $spectra_plot $totals_plot
 
+alter rcopy1 = $&free
+alter rcopy2 = $&free
+alter rcopy3 = $&free
+foreach tap t1 top
+  noise v(xdac.$tap) vinput lin $&aliases $&fs $&alias_top
+  set totals_plot = $curplot
+  setplot previous
+  set spectra_plot = $curplot
+  let t_spectrum = onoise_spectrum^2
+  setplot const
+  let alias_{$tap} = {$spectra_plot}.t_spectrum
+  destroy $spectra_plot $totals_plot
+end
+let taps_alias = mean(window_rise*alias_t1 + window_fall*alias_top)*aliases
+let power_taps = gain_threshold^2*(taps_inband + 2*band_width*taps_alias)
+
+* ============================================================================
+* Refresh of the ramp copies
+* ============================================================================
+* Each period the copies of V1 and V2 freeze kT/C at the end of the refresh.
+* The copy capacitance is read with the copies floating.
+alter icopy1 acmag = 1
+alter icopy2 acmag = 1
+ac lin 1 $&copy_freq $&copy_freq
+set copies_plot = $curplot
+let t_c1 = 1/(2*pi*copy_freq*abs(v(xdac.g1)))
+let t_c2 = 1/(2*pi*copy_freq*abs(v(xdac.g2)))
+setplot const
+let c_copy1 = {$copies_plot}.t_c1
+let c_copy2 = {$copies_plot}.t_c2
+destroy $copies_plot
+let kt = boltz*kelvin_t
+let power_refresh = gain_threshold^2*kt*(1/c_copy1 + 1/c_copy2)*2*period*band_width
+
+* ============================================================================
+* Figures
+* ============================================================================
+let rin_ratio = rin_band/(4*kt*2*rin*band_width)
+
+let noise_rin_uv      = sqrt(sweep_rin)*1e6
+let noise_ota1_uv     = sqrt(sweep_int1)*1e6
+let noise_int2_uv     = sqrt(sweep_int2)*1e6
+let noise_dac_uv      = sqrt(sweep_dac)*1e6
+let noise_ramp_uv     = sqrt(power_ramp)*1e6
+let noise_crossing_uv = sqrt(power_taps)*1e6
+let noise_refresh_uv  = sqrt(power_refresh)*1e6
+let noise_total = sqrt(sweep_all + power_ramp + power_taps + power_refresh)*1e6
+
+let rin_kohm       = rin*1e-3
+let temperature_c  = kelvin_t - 273.15
+let v1_v           = v1
+let v2_v           = v2
+let ramp_high_v    = ramp_high
+let ramp_ua        = i_ramp*1e6
+let ramp_pa        = ramp_density*1e12
+let dac_peak_ua    = peak*1e6
+let fullscale_v    = fullscale
+let copy1_pf       = c_copy1*1e12
+let copy2_pf       = c_copy2*1e12
+let ramp_slow_uv   = gain_ramp*area*sqrt(ramp_inband)*1e6
+let ramp_pulse_uv  = gain_ramp*sqrt(2*band_width*ramp_alias)*1e6
+let taps_slow_uv   = gain_threshold*sqrt(taps_inband)*1e6
+let taps_pulse_uv  = gain_threshold*sqrt(2*band_width*taps_alias)*1e6
+
+echo "temperature_c = $&temperature_c"
 echo "rin_kohm = $&rin_kohm"
-echo "temp_c = $&temp_c"
 echo "rin_noise_over_4ktr = $&rin_ratio"
-echo "c_ramp_pf = $&c_ramp_pf"
-echo "c_hold_pf = $&c_hold_pf"
-echo "ramp_slope_v_per_us = $&slope_vus"
-echo "if_target_ua = $&i_f_ua"
-echo "ramp_current_ua = $&i_ramp_ua"
-echo "iramp_wire_ua = $&i_fmeas_ua"
-echo "dac_peak_ua = $&i_b_ua"
-echo "v1_v = $&v1"
-echo "v2_v = $&v2"
-echo "crossing1_level_v = $&lev1"
-echo "crossing2_level_v = $&lev2"
-echo "fullscale_v = $&fullscale"
-echo "ramp_gm_over_i = $&gmi"
-echo "ramp_noise_1mhz_pa = $&si_pa"
-echo "ramp_t2_ns = $&t2_ns"
-echo "ramp_sigma_uv = $&sig_vr_uv"
-echo "ramp_sigma_ps = $&sig_tr_ps"
-echo "hold_sigma_uv = $&sig_gh_uv"
-echo "hold_area_ppm = $&eps_ppm"
-echo "pair_gate_c_pf = $&c_gate_pf"
-echo "refresh_v1_sigma_uv = $&thr1_uv"
-echo "refresh_v2_sigma_uv = $&thr2_uv"
-echo "op_bad_levels = $&bad"
-echo "noise_rin_uv = $&noise_rin"
-echo "noise_stationary_uv = $&noise_stat"
-echo "noise_ramp_width_uv = $&noise_width"
-echo "noise_crossing_uv = $&noise_cross"
-echo "noise_hold_uv = $&noise_hold"
-echo "noise_refresh_uv = $&noise_refr"
+echo "v1_v = $&v1_v"
+echo "v2_v = $&v2_v"
+echo "ramp_top_v = $&ramp_high_v"
+echo "ramp_current_ua = $&ramp_ua"
+echo "ramp_noise_2mhz_pa = $&ramp_pa"
+echo "dac_peak_ua = $&dac_peak_ua"
+echo "fullscale_v = $&fullscale_v"
+echo "copy1_pf = $&copy1_pf"
+echo "copy2_pf = $&copy2_pf"
+echo "ramp_slow_uv = $&ramp_slow_uv"
+echo "ramp_pulse_uv = $&ramp_pulse_uv"
+echo "crossing_slow_uv = $&taps_slow_uv"
+echo "crossing_pulse_uv = $&taps_pulse_uv"
+echo "op_bad_levels = $&op_bad"
+echo "noise_rin_uv = $&noise_rin_uv"
+echo "noise_dac_uv = $&noise_dac_uv"
+echo "noise_ramp_uv = $&noise_ramp_uv"
+echo "noise_crossing_uv = $&noise_crossing_uv"
+echo "noise_refresh_uv = $&noise_refresh_uv"
+echo "noise_ota1_uv = $&noise_ota1_uv"
+echo "noise_int2_uv = $&noise_int2_uv"
+
 * the estimate stands only on sane operating points and noisy resistors
-if bad gt 0
-  echo "error: $&bad ramp levels without a sane operating point, noise_uv withheld"
+if op_bad gt 0
+  echo "error: $&op_bad operating point checks failed, noise_uv withheld"
 else
-  if abs(rin_ratio - 1) gt 0.05
+  if abs(rin_ratio - 1) gt rin_limit
     echo "error: R_in noise is $&rin_ratio of 4kTR, noise_uv withheld"
   else
     echo "noise_uv = $&noise_total"
   end
 end
+rusage
 .endc
 .end

@@ -76,13 +76,23 @@ Trapezoidal integration rang at the regeneration edge and reltol = 1e-3 moved th
 
 In the whole modulator some DAC pulses carried almost no charge, and +0.25 FS decoded to 0.377 FS. The data changed about 1 ns after the rising edge and again at the falling edge, so the DAC switched polarity in the middle of its pulse. Node waveforms of a whole-modulator run showed the SR latch output falling from 1.8 V to 0.13 V at the rising clock edge while both StrongARM outputs were still precharged. The retiming master's pass gate hung directly on the latch node, and the gate kick and charge sharing as it opened flipped the weakly held NOR latch. Two inverters now buffer the latch output into the master. The StrongARM tail and precharge devices also take an evaluation clock two inverters after the retiming clock, so the slave is closed before a decision starts. Moving the evaluation clock alone did not cure the flip, which is how the latch was found. The comparator bench drove its inputs through 10 kOhm with only the comparator on the clock, and it never showed the flip.
 
+4.6 Retiming register without keepers
+-------------------------------------
+
+The fix of 4.5 did not cure the flip, and the cause named there was wrong: a fine-step run of the first cut's comparator (5 ps to 10 ps steps) moves no held node by more than 27 mV at either clock edge. The whole-modulator runs crossed each rising edge in one time step of 0.25 ns to 0.8 ns, because the comparator's nodes hold less charge (2 fC to 10 fC) than the truncation-error control examines. Inside that step the slave closed and the new decision reached the master, 0.5 ns to 0.8 ns later, and Newton could settle the SR latch or a keeper loop in its other state, so d moved. The master now opens on a copy of the clock delayed by about 3 ns through a 52 kOhm poly resistor and a 78 fF MIM capacitor, and it closes at the falling edge. Master and slave hold their node dynamically on 12 fF for at most half a period (60 mV of droop at ff_hot). The StrongARM still evaluates at the rising edge and precharges 3 ns after the falling edge, once the master has closed. No latch loop is left between the SR latch and d, which stays at 55 transistors. Whole-modulator runs with the project's options, with Gear integration and with the first cut's options show no d change outside the window at tt, ss_cold and ff_hot, where the first cut gave up to 180 with Gear. The comparator bench drives the comparator from the real integrator2 and loads it with the real DAC; it prints d_window_errors.
+
 5. Tuning logic
 ===============
 
 5.1 Reset without an event leaves the outputs unknown
 -----------------------------------------------------
 
-rc_tune resets asynchronously on the falling edge of en, so in Icarus an en that starts low with no transition leaves the outputs unknown until the first clock edge. Benches hold en low across at least one clock edge.
+rc_tune resets asynchronously on the falling edge of en, so in Icarus an en that starts low with no transition left the outputs unknown until the first falling clock edge (244 ns into a co-simulation). The reset is now the AND of en with the synchroniser, so the outputs take their reset values at time 0 in co-simulation too. The reset test drives en low across one clock edge from time 0 and again in the middle of the search.
+
+5.2 Tracking by single up and down decisions dithers
+----------------------------------------------------
+
+A tuning comparator that is deterministic at the searched code gives the same decision at every strobe, so tracking that steps up after four decisions of one kind and down after four of the other would move the code by one step every 512 periods, a tone at 4 kHz. The tracking strobes therefore alternate between the current code and a one-ramp trial one step above it. A down decision needs the current code's ramp to fall short, and an up decision needs the trial's ramp to pass, so at a steady R·C neither comes and the code holds still. The trial ramp changes that one pulse's area by about 0.4%, once in 128 periods. The self-checking bench of rc_tune holds the code still for at least 24 strobes at every steady R·C and catches a tracker that steps on single decisions.
 
 6. Simulation cost
 ==================
@@ -90,7 +100,12 @@ rc_tune resets asynchronously on the falling edge of en, so in Icarus an en that
 6.1 The whole modulator runs far slower than planned
 ----------------------------------------------------
 
-The first whole-modulator runs at tt took about 7 s of CPU per clock period against a limit of 1 s. About 175 time points per period are needed around the comparator and DAC edges, each costing about 4 Newton iterations of 2 ms for 381 transistors. Any XSPICE bridge in the deck, even one whose input never moves and is tied to nothing else, doubles the time points near the clock edges and triples the rejected steps, and the co-simulated logic needs such bridges. A 1 ns maximum step, a smooth clock without breakpoints and a larger itl4 did not help. The whole-modulator benches now run with reltol = 3e-3 and a 50 ns maximum step, which halves the cost. modulator_typ then reads 3.44 s per period at tt, so the limit is still missed and stays in the pending list. The cause was found later from ngspice's source (the analysis set-up in cktdojob.c): whenever a deck holds any XSPICE card, ngspice lowers trtol from 7 to 1 unless the variable xtrtol says otherwise, and ngspice prints "Reducing trtol to 1 for xspice 'A' devices" in the log. With `.option xtrtol=7` a deck with one static bridge takes the same time points as one without, and one modulator_typ run at tt took 1.32 s per period and still met typ_dc_accuracy (-0.0103 FS, tuned code 6 instead of 4). It is not adopted yet, because the full sign-off has not been rerun with it. Fewer transistors in the digital parts of the DAC and the comparator come after it.
+The first whole-modulator runs at tt took about 7 s of CPU per clock period against a limit of 1 s. About 175 time points per period are needed around the comparator and DAC edges, each costing about 4 Newton iterations of 2 ms for 381 transistors. Any XSPICE bridge in the deck, even one whose input never moves and is tied to nothing else, doubles the time points near the clock edges and triples the rejected steps, and the co-simulated logic needs such bridges. A 1 ns maximum step, a smooth clock without breakpoints and a larger itl4 did not help. The whole-modulator benches now run with reltol = 3e-3 and a 50 ns maximum step, which halves the cost. modulator_typ then reads 3.44 s per period at tt, so the limit is still missed and stays in the pending list. The cause was found later from ngspice's source (the analysis set-up in cktdojob.c): whenever a deck holds any XSPICE card, ngspice lowers trtol from 7 to 1 unless the variable xtrtol says otherwise, and ngspice prints "Reducing trtol to 1 for xspice 'A' devices" in the log. With `.option xtrtol=7` a deck with one static bridge takes the same time points as one without, and one modulator_typ run at tt took 1.32 s per period and still met typ_dc_accuracy (-0.0103 FS, tuned code 6 instead of 4). Every transient deck now sets ``.option xtrtol=7 bypass=1 klu`` (section 6.2).
+
+6.2 Measured saving of the simulation options
+---------------------------------------------
+
+The first cut's modulator_typ, cut to 50 periods, took 57.9 s of analysis time at tt on the 8-core development host (1.159 s per period; `signoff sim` of that deck on 2026-12-22). With ``.option xtrtol=7 bypass=1 klu`` the same deck took 15.7 s (0.315 s per period), with 3520 accepted time points against 7482. The revised whole modulator is budgeted at a quarter of the first cut's figure on the same host, 0.29 s per period; its figure is in the README with the run that made it.
 
 7. Shaped DAC and bias
 ======================
@@ -134,3 +149,182 @@ The first cut measures 16.1% edge current (output 2 source side) and +4.0% pulse
 ---------------------------
 
 The noise estimate reads 78 uV at tt against 40 uV. 1/f noise of the I_b bias chain dominates, and both tails are steered into a node that feeds the p summing node even while the DAC is off, so their noise reaches integrator 1 all the time. The row stays open in the pending list.
+
+7.9 Three attempts at the edge current
+--------------------------------------
+
+The edge current of the DAC (the specification's limit is 4% of the pulse peak at each switching edge) was attempted three times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Attempt
+     - Circuit
+     - Edge current (dac_edge, schematic)
+   * - 1
+     - First cut: a PMOS pair at V1 and an NMOS pair at V2, each on its own tail, the bump as the difference of a P and an N current, a period reference with a replica capacitor.
+     - 16.1% at tt, 189% at ss_cold (first session's runs)
+   * - 2
+     - First cut with the replica ending at vref/3 and native source switches.
+     - 41.6% at tt (first session's runs)
+   * - 3
+     - Ramp on a tuned 8-bit bank, coupled copies, stacked NMOS pairs (V1 below, V2 above) on one tail for each output pair, dump into vref, sink-only with constant common-mode sources.
+     - see the README's results table
+
+Attempts 1 and 2 were kept in the first session's notes (7.6, 7.7). Attempt 3 is the present design.
+
+7.10 Why the pairs are stacked
+------------------------------
+
+A pair whose output device has a fixed gate gives a current into the output that rises with the ramp, whether it is a PMOS pair at V1 or an NMOS pair at V2. A bump on one output needs a falling term as well, which is either a device gated by the ramp conducting into the output at one edge (its tail then moves with the ramp, 50 nA at 30 fF) or the difference of two currents at an edge (a P/N servo). The stack I_b·s1·(1 - s2) avoids both: at the start edge the V1 pair sends the tail to its dump through the fixed-gate device, and at the end edge the V2 pair does, while the moving nodes discharge into the dumps. The cost is headroom. The V1 pair's tail follows the ramp copy by att·(V2 - V1) = 0.43 V during the pulse, so from a 0.9 V summing node only about 0.13 V is left for the tail's degeneration. The sink alone therefore carries the bump (8.7 uA peak for b1), and constant PMOS sources of half the mean sink current (2.2 uA, 0.5 V degeneration) hold the summing nodes' common mode at vref. A source stack from vdd would have 0.72 V at ss_cold, which does not fit. The sink's small degeneration costs noise, which the noise estimate carries.
+
+7.11 Reset too short
+--------------------
+
+The first prototype's reset pulse lasted about 1.5 ns and the ramp fell only to 0.43 V. A slower middle stage (L = 2 um with a 6 x 6 um MIM load) stretched the reset to about 4 ns, and the 8 um reset switch discharges 4.5 pF in under 2 ns.
+
+7.12 Refresh during the high clock phase
+----------------------------------------
+
+The refresh gate took the wrong polarity of a delay stage, so the copies were tied to their levels for the whole high half of the clock and the ramp slowed by a third from mid-period. The refresh now takes the second half of the reset only, from a delay of n2, and the ramp is linear to within 1% over the period in dac_edge.
+
+7.13 Tuning comparator: three faults
+------------------------------------
+
+Three faults of the tuning comparator were met, each in a prototype bench.
+
+- A strong tail (2 um, L = 0.15) pulled both inputs, at 1.3 V, into triode within picoseconds, and the decision fell to node asymmetry. A weak tail (0.6 / 0.5) with 4 / 1 inputs decides ±3 mV correctly at all three corners.
+- A NAND latch loaded the two StrongARM outputs according to its state, which gave an offset of more than 100 mV towards the previous decision. Inverter buffers now give both outputs equal loads into a NOR latch.
+- At the start of the precharge, the output that had stayed high dipped through the cross-coupled device and reset the latch, so tune lasted only until the next rising edge and the search cleared every bit (code 0). The buffers are now NOR gates with ctb, so both latch inputs are held low outside the evaluation. modulator_typ tunes to code 127 to 130 at tt since.
+
+7.14 Tuning range over the corners
+----------------------------------
+
+At one code the ramp's end moved from 0.65 (ss_cold) to 1.34 (ff_hot) of its tt value, a span of 2.08, where the plan assumed 0.72 to 1.35 (1.875). The fixed part is 208 units (13 units of 16) with a unit of 12.6 fF, so the bank spans 208 to 463 units (2.23), each step at most 0.48% of the tuned value, with the tt code near the middle of the span that the corners need.
+
+7.15 Tuning against the string
+------------------------------
+
+The ramp copies see the ramp through an attenuation of about 0.96 that depends on the gate capacitance. The tuning comparator therefore compares its own copy of the ramp (g3) with the string's top, 36 units above the copy's refresh level, and the pairs compare their copies with 9 and 27 units of the same string. With equal attenuation the crossings fall at a quarter and three quarters of the tuned ramp, and the string current and the attenuation drop out of the pulse area, which is I_b times half the tuned ramp time. vref enters only through I_ref. The string current is 0.96 uA, so the ramp ends near 0.9 V.
+
+7.16 String settling at ss_cold
+-------------------------------
+
+With 3.2 pF on the string's top, the string settled with a time constant of several microseconds, its top was still rising during the search at ss_cold, and the search ended at code 112 where about 50 was right. The decoupling is now 0.8 pF on the top and 0.45 pF on the other taps.
+
+7.17 Dump into vdd left the output node high
+---------------------------------------------
+
+The first dump switch pulled the stack's output node to about vdd - VT, 0.15 V above the summing node, and the release poured that charge into the integrator. The dump now goes into vref, so the node stays at the summing node's level. The reset's spike and the leakage that reach vref average well under 1 uA.
+
+7.18 Common-mode source gate kicked at every edge
+-------------------------------------------------
+
+The gate line of the common-mode sources moved by 30 mV at each dump through the sources' drain overlap and recovered over hundreds of nanoseconds, which read as 1.5% on the idle b2 outputs. A 1.8 pF MIM from vdd holds it.
+
+7.19 Trapezoidal ringing in the edge figure
+-------------------------------------------
+
+The ammeter currents in dac_edge alternated by ±1.5 uA from one time point to the next after each edge, the trapezoidal rule's ringing on a capacitive node, and the averages over the edge windows carried it. dac_edge runs with Gear integration and a 1 ns maximum step.
+
+7.20 Window after the dump release
+----------------------------------
+
+The dump is released 9 ns (tt) to 14 ns (ss_cold) after the falling edge. For 30 to 40 ns after that the output current still carries the recharge of the stack's inner node between the pairs, about 3 fC, which moves with the release and not with the ramp. The window after the release starts 30 ns after the edge, the window before the end edge ends 2 ns before it, both 10 ns long, and the charge from the edge to the start of the later window is printed per edge (charge_out*_fc).
+
+7.21 Reference loop margin
+--------------------------
+
+The reference amplifier's output pole (COA, about 2.5 pF) and the pole at fb (R_ref of 225 kOhm against the 0.34 pF gate of MA1) both fell near 1.5 MHz, which left 43° to 50° of margin. A res_high_po of 28.8 kOhm (RZA) in series with COA places a zero near 2.2 MHz that cancels most of the fb pole, which gives 72° to 81° over the corners with 22 dB to 24 dB of gain margin (stability bench).
+
+7.22 Ramp source filter slowed the start-up
+-------------------------------------------
+
+The ramp source's gate filter (0.5 MOhm and 3.9 pF behind a 0.58 MOhm diode) had a time constant of about 4 us, so no bias current reached 0.2% before the first tuning trial. The filter capacitor is now 0.8 pF (a pole near 400 kHz), and startup reports the 0.2% time and its margin to the first trial for both supply ramps.
+
+7.23 Headroom of the b1 stack at ss_cold
+----------------------------------------
+
+The stack was read at ss_cold (1.62 V, -40 C) in the middle of a pulse and at the V2 crossing, from dac_edge at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Element (from the summing node down)
+     - Flat top (V)
+     - At the V2 crossing (V)
+     - Needed (V)
+   * - Summing node
+     - 0.826
+     - 0.816
+     - 0.9 nominal, dips while the pulse flows
+   * - Data switch drop (summing node to y1)
+     - 0.033
+     - 0.018
+     - as small as it gets
+   * - V2 output device, y1 to x1
+     - 0.080
+     - 0.058
+     - about 0.08 in weak inversion at -40 C
+   * - V1 pair, x1 to tail (the tail follows the ramp copy)
+     - 0.352
+     - 0.195
+     - about 0.08
+   * - Tail, which swings 0.19 V to 0.55 V during the pulse
+     - 0.360
+     - 0.545
+     - at least 0.19 at the start for the tail device and its 0.13 V degeneration
+
+8. Schematics
+=============
+
+8.1 Script-placed sheets
+------------------------
+
+The first cut's leaf sheets were placed by a generator script that the project does not hold, which left labels and no wires, every device at rotation 0 and unit strings drawn flat. shaped_dac, bias and the top cell wharf were redrawn by hand for the revised design, with wired signal paths, mirrored halves, titled groups and unit arrays as bus instances (CF[12:0], RLD[25:0], RR[8:0]). integrator1, integrator2 and the comparator still carry the first cut's placement and have been edited by hand since. Every sheet is drawn and edited by hand from now on, and no script writes a schematic.
+
+8.2 A bus label on a wired pin shorts the net
+---------------------------------------------
+
+A wire from a single device pin to the end of a resistor array whose pin carries a bus label (fb,rr[7:0]) made xschem report a shorted net and exit with status 10. The single pin now takes its own label, and the Makefile fails on that status, so a sheet with such a fault cannot reach a bench.
+
+7.24 Refresh pulse at the rising edge
+-------------------------------------
+
+The refresh was the AND of n6 and n3. At the rising clock edge n3 rose about a nanosecond before n6 fell, so the refresh switches closed briefly in the middle of the ramp. That pulled the tuning copy down while the tuning comparator was still evaluating and flipped its decision, and it disturbed the V1 and V2 copies in the middle of the pulse. The refresh is now the AND of n6 and rst, and rst is low at the rising edge.
+
+7.25 Input noise: three attempts
+--------------------------------
+
+The noise estimate (frontend_noise) holds the ramp at 25 levels across the period and weights each .noise spectrum by its time, with the data held high, and adds the ramp-width, level-tap and copy-refresh terms from their own spectra. With the data held static, slow noise in the currents that set the pulse area counts as it would at a full-scale input. The specification's limit is 40 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 55 35
+
+   * - Attempt
+     - Change
+     - Estimate (frontend_noise)
+   * - 1
+     - Ramp current from an undegenerated 1 uA NMOS mirror and a 0.55 V degenerated PMOS diode, copied 8 times through a gate filter.
+     - 343 uV at tt, 342 uV at ss_cold, 323 uV at ff_hot; ramp term 308 uV, crossing 126 uV, DAC 77 uV
+   * - 2
+     - Ramp source made a direct copy of the reference branch (gate oa, the same 0.25 V degeneration), so the slow noise of I_ref is common to the ramp and the DAC tails and cancels in the pulse area.
+     - 143.7 uV at tt; ramp term 31.6 uV, crossing 116.8 uV, DAC 74.4 uV (figures at the other corners in the README)
+   * - 3
+     - Attempt 2 with 16 times the gate area in the string's feed mirror and four times in the tail chain (L = 8 um and 16 um).
+     - 122.2 uV at tt, but the larger tail capacitance raised the edge current to 5.5% at tt, so it was not kept
+
+What is left is slow (flicker) noise of the devices that set the V1 and V2 levels (the string's feed mirror, which has no room for degeneration under the string's 0.9 V at 1.62 V) and of the tail chain, whose degeneration is limited to 0.13 V by the stack's headroom. A crossing level that drifts slowly moves the pulse width while the ramp code stands still. A fix needs the string and the tails to share the reference branch's noise, as the ramp now does, or a lower-noise level source (for example the string fed from the reference branch with room found by a lower string), and stays open in the pending list.
+
+7.26 Kickback on the tuning threshold
+-------------------------------------
+
+The tuning comparator's threshold input sat on the string's top (0.8 pF once the string was made faster), while its ramp input sat on the 3.2 pF copy, so the evaluation's kickback pulled the threshold about four times further than the copy. The first trial after the wait then decided a ramp 60 mV short as long enough and kept the MSB (code 128 where about 107 was right, a pulse 6.8% wide and a decode error of -0.016 FS at tt). The threshold input now has its own node (tref), 100 kOhm from the top with 3.2 pF, so both inputs take the kickback alike.
+
+7.27 Tuning latch reset at the rising edge
+------------------------------------------
+
+The tuning comparator evaluated for the whole low clock phase. By the rising edge its input had reversed (the ramp had been reset), and the edge tipped the regenerated StrongARM over while the latch's inputs were still open, so tune lasted only until the rising edge and the search read it wrong. The evaluation now ends on n5, about 4 ns after the falling edge, once the decision is made and before the rising edge, and the latch's inputs are closed from then on.

@@ -8,6 +8,7 @@ namespace eval ::wharf::decode {
     variable settle        32
     variable window        256
     variable change_window 20e-9
+    variable edge_lead     1e-9
     variable rail_margin   0.1
     variable columns       {time v(clk) v(dout) v(ready) vin}
 }
@@ -188,13 +189,17 @@ proc ::wharf::decode::microseconds {when} {
 
 # A mid-pulse change of d flips the DAC and shifts the decoded value, but
 # reading d at the rising edges alone never shows it.
+# The window opens at the start of the clock's 2 ns edge, half an edge ahead
+# of its mid-rail crossing, because a d crossing interpolated inside the same
+# time step can land just before it.
 proc ::wharf::decode::check_changes {changes falling from} {
     variable change_window
+    variable edge_lead
     foreach when $changes {
         if {$when <= $from} {
             continue
         }
-        set index [lsearch -sorted -real -bisect $falling $when]
+        set index [lsearch -sorted -real -bisect $falling [expr {$when + $edge_lead}]]
         if {$index < 0 || $when - [lindex $falling $index] > $change_window} {
             error "d changes at [microseconds $when] us, not within\
                 [format %.0f [expr {$change_window * 1e9}]] ns after a falling clock edge"

@@ -402,6 +402,23 @@ test "d changing 22 ns after a falling edge fails" {
     assert_error "*d changes at $when us*" {decode typ $folder}
 }
 
+test "d changing in the first half of the falling clock edge is accepted" {
+    set change 200
+    while {[lindex $typ_bits $change] == [lindex $typ_bits [expr {$change - 1}]]} {
+        incr change
+    }
+    set figures [decode typ [write_bench early_change [dict create late [list $change -1.2e-9]]]]
+    assert_close [dict get $figures decoded_fs] [reference $typ_bits 71] 1e-9 "decoded value"
+}
+
+test "d changing before the falling clock edge starts fails" {
+    set change 200
+    while {[lindex $typ_bits $change] == [lindex $typ_bits [expr {$change - 1}]]} {
+        incr change
+    }
+    assert_error "*d changes at*" {decode typ [write_bench too_early_change [dict create late [list $change -2.2e-9]]]}
+}
+
 test "a sample 11% of the supply below the high rail fails" {
     set high [lsearch -start 150 $typ_bits 1]
     set folder [write_bench high_sample [dict create levels [list $high 1.60]]]

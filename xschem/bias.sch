@@ -160,70 +160,35 @@ C {devices/lab_pin.sym} 700 120 0 0 {name=l63 lab=vss}
 T {Copies of I_ref} 1000 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1020 -30 0 0 {name=RC1 L=131 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1140 -30 0 0 {name=RC2 L=262 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1260 -30 0 0 {name=RC3 L=240 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1380 -30 0 0 {name=RC4 L=524 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1260 -30 0 0 {name=RC3 L=283 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 1140 -60 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1260 -60 0 1 {name=l66 lab=vdd}
-C {devices/lab_pin.sym} 1380 -60 0 1 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1240 -30 0 0 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 1360 -30 0 0 {name=l71 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 30 0 0 {name=MC1 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 30 0 0 {name=MC2 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 30 0 0 {name=MC3 W=4.36 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 30 0 0 {name=MC4 W=2 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {DAC: 2.18 uA sets the full scale; the 9% above half of I_ref takes in the pulse shape, measured at tt} 1200 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 30 0 0 {name=MC3 W=3.7 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {DAC: 0.925 I_ref / 2 sets the full scale through the DAC's 1:4 tail mirror; the 7.5% below I_ref / 2 takes in the tuning threshold's offset, set from the tt decode} 1200 90 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l72 lab=oa}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l73 lab=oa}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l74 lab=oa}
-C {devices/lab_pin.sym} 1340 30 0 0 {name=l75 lab=oa}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l76 lab=vdd}
 C {devices/lab_pin.sym} 1140 30 0 1 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l78 lab=vdd}
-C {devices/lab_pin.sym} 1380 30 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l80 lab=iref1}
 C {devices/lab_pin.sym} 1140 60 0 1 {name=l81 lab=iref2}
 C {devices/lab_pin.sym} 1260 60 0 1 {name=l82 lab=irefd}
-C {devices/lab_pin.sym} 1380 60 0 1 {name=l83 lab=nrd}
 
-T {Ramp source, 8 uA with 0.55 V degeneration} 1000 200 0 0 0.4 0.4 {}
-T {its value is tuned out with C_r, so only its noise matters: the gate filter keeps the chain's noise out} 1000 230 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 400 0 1 {name=MRD W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 400 0 0 {name=MRS W=2 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-N 1060 400 1100 400 {lab=nrd}
-N 1100 400 1140 400 {lab=nrd}
-N 1020 370 1100 370 {lab=nrd}
-N 1100 370 1100 400 {lab=nrd}
-C {devices/lab_pin.sym} 1020 370 0 0 {name=l84 lab=nrd}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l85 lab=vss}
-C {devices/lab_pin.sym} 1180 400 0 1 {name=l86 lab=vss}
-N 1020 430 1020 460 {lab=vss}
-N 1180 430 1180 460 {lab=vss}
-C {devices/lab_pin.sym} 1020 460 0 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1180 460 0 1 {name=l88 lab=vss}
-N 1180 370 1180 340 {lab=gpd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 310 0 0 {name=MPD W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-N 1140 310 1140 340 {lab=gpd}
-N 1140 340 1180 340 {lab=gpd}
-C {devices/lab_pin.sym} 1180 310 0 1 {name=l89 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1180 250 0 0 {name=RPD L=1144 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1180 220 0 1 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 1160 250 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1260 340 1 0 {name=RFL L=1040 model=res_high_po_0p69 spiceprefix=X mult=1}
-N 1180 340 1230 340 {lab=gpd}
-C {devices/lab_pin.sym} 1260 320 0 0 {name=l92 lab=vss}
-N 1290 340 1340 340 {lab=gpf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 280 0 0 {name=CFL W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {500 kOhm and 0.8 pF: 400 kHz, fast enough for the bias to settle before the first tuning trial} 1240 380 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1340 250 0 1 {name=l93 lab=vdd}
-N 1340 310 1340 340 {lab=gpf}
-N 1340 340 1400 340 {lab=gpf}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 340 0 0 {name=MPR W=32 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1440 340 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1440 280 0 0 {name=RPR L=143 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 250 0 1 {name=l95 lab=vdd}
-C {devices/lab_pin.sym} 1420 280 0 0 {name=l96 lab=vss}
-N 1440 370 1440 400 {lab=iramp}
-C {devices/lab_pin.sym} 1440 400 0 1 {name=l97 lab=iramp}
+T {Ramp source, 8 uA} 1000 200 0 0 0.4 0.4 {}
+T {a direct copy of the reference branch, so the slow noise of I_ref is common to the ramp and the DAC tails and cancels in the pulse area} 1000 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1040 280 0 0 {name=RPR L=65.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {half of RP0: the same 0.25 V degeneration at twice the current} 1060 280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1040 250 0 1 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} 1020 280 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 340 0 0 {name=MPR W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1000 340 0 0 {name=l94 lab=oa}
+C {devices/lab_pin.sym} 1040 340 0 1 {name=l89 lab=vdd}
+N 1040 370 1040 400 {lab=iramp}
+C {devices/lab_pin.sym} 1040 400 0 1 {name=l97 lab=iramp}

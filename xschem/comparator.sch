@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {drives tail, resets, latch gates} 540 50 0 0 0.2 0.2 {}
+T {drives the slave gates and the delay stage} 540 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MCKP2
 W=1.68
 L=0.15
@@ -98,7 +98,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=sa_en}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {weak tail, slow integration beats Cgs kick} 1140 50 0 0 0.2 0.2 {}
@@ -232,7 +232,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 330 0 1 {name=l45 sig_type=std_logic lab=sa_on}
-C {devices/lab_pin.sym} 880 300 0 0 {name=l46 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 880 300 0 0 {name=l46 sig_type=std_logic lab=sa_en}
 C {devices/lab_pin.sym} 920 270 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {reset, min size, half a period to settle} 840 350 0 0 0.2 0.2 {}
@@ -251,7 +251,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l49 sig_type=std_logic lab=sa_op}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l50 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l50 sig_type=std_logic lab=sa_en}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {reset, min size} 1140 350 0 0 0.2 0.2 {}
@@ -270,7 +270,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l53 sig_type=std_logic lab=sa_p}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l54 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l54 sig_type=std_logic lab=sa_en}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {resets P too, no memory, no hysteresis} 1440 350 0 0 0.2 0.2 {}
@@ -289,7 +289,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l57 sig_type=std_logic lab=sa_q}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l58 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l58 sig_type=std_logic lab=sa_en}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {resets Q too} 1740 350 0 0 0.2 0.2 {}
@@ -537,11 +537,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 870 0 1 {name=l109 sig_type=std_logic lab=ms_m}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l110 sig_type=std_logic lab=clk_i}
-C {devices/lab_pin.sym} 920 930 0 1 {name=l111 sig_type=std_logic lab=sr_buf}
+C {devices/lab_pin.sym} 880 900 0 0 {name=l110 sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 920 930 0 1 {name=l111 sig_type=std_logic lab=ms_a}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {pass gate, min size} 840 950 0 0 0.2 0.2 {}
-T {retiming master, transparent while clk is high} 840 820 0 0 0.3 0.3 {}
+T {on clk_e, opens after the slave has closed} 840 950 0 0 0.2 0.2 {}
+T {retiming master, open while clk and clk_e are both high} 840 820 0 0 0.3 0.3 {}
+T {No keepers: master and slave hold their node dynamically for at most half a period, because the modulator runs flipped keeper loops within one time step.} 840 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MMTP
 W=0.42
 L=0.15
@@ -557,10 +558,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l113 sig_type=std_logic lab=ms_m}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l114 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 1220 870 0 1 {name=l115 sig_type=std_logic lab=sr_buf}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l114 sig_type=std_logic lab=clk_eb}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l115 sig_type=std_logic lab=ms_a}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {pass gate, min size} 1140 950 0 0 0.2 0.2 {}
+T {on clk_e, min size} 1140 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MMIN
 W=0.42
 L=0.15
@@ -599,7 +600,7 @@ C {devices/lab_pin.sym} 1780 900 0 0 {name=l122 sig_type=std_logic lab=ms_m}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l123 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l124 sig_type=std_logic lab=vdd}
 T {master inverter} 1740 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=MMFN
+C {sky130_fd_pr/nfet_01v8.sym} 600 3000 0 0 {name=MCKN6
 W=0.42
 L=0.15
 nf=1
@@ -613,13 +614,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 870 0 1 {name=l125 sig_type=std_logic lab=ms_mf}
-C {devices/lab_pin.sym} 2080 900 0 0 {name=l126 sig_type=std_logic lab=ms_mb}
-C {devices/lab_pin.sym} 2120 930 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 900 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {keeper, min size} 2040 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MMFP
-W=0.42
+C {devices/lab_pin.sym} 620 2970 0 1 {name=ls1d sig_type=std_logic lab=sa_enb}
+C {devices/lab_pin.sym} 580 3000 0 0 {name=ls1g sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 620 3030 0 1 {name=ls1s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 3000 0 1 {name=ls1b sig_type=std_logic lab=vss}
+T {nor, min size} 540 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MCKP6
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -632,12 +633,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l129 sig_type=std_logic lab=ms_mf}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l130 sig_type=std_logic lab=ms_mb}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {keeper, min size} -60 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MMKN
+C {devices/lab_pin.sym} 1220 3030 0 1 {name=ls3d sig_type=std_logic lab=sa_x}
+C {devices/lab_pin.sym} 1180 3000 0 0 {name=ls3g sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 1220 2970 0 1 {name=ls3s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 3000 0 1 {name=ls3b sig_type=std_logic lab=vdd}
+T {nor stack, 2x for the series pair} 1140 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MMAN
 W=0.42
 L=0.15
 nf=1
@@ -651,12 +652,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l133 sig_type=std_logic lab=ms_m}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l134 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l135 sig_type=std_logic lab=ms_mf}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l133 sig_type=std_logic lab=ms_a}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l134 sig_type=std_logic lab=clk_i}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l135 sig_type=std_logic lab=sr_bx}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {keeper gate, on while clk is low} 240 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MMKP
+T {on clk, closes the master at the falling edge} 240 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MMAP
 W=0.42
 L=0.15
 nf=1
@@ -670,11 +671,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l137 sig_type=std_logic lab=ms_m}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l138 sig_type=std_logic lab=clk_i}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l139 sig_type=std_logic lab=ms_mf}
+C {devices/lab_pin.sym} 620 1230 0 1 {name=l137 sig_type=std_logic lab=ms_a}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l138 sig_type=std_logic lab=clk_b}
+C {devices/lab_pin.sym} 620 1170 0 1 {name=l139 sig_type=std_logic lab=sr_bx}
 C {devices/lab_pin.sym} 620 1200 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {keeper gate} 540 1250 0 0 0.2 0.2 {}
+T {on clk, min size} 540 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 0 {name=MSTN
 W=0.42
 L=0.15
@@ -733,6 +734,24 @@ C {devices/lab_pin.sym} 1480 1200 0 0 {name=l150 sig_type=std_logic lab=ms_s}
 C {devices/lab_pin.sym} 1520 1230 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 1200 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {slave inverter} 1440 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=CM
+model=cap_mim_m3_1
+W=2.2
+L=2.2
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2100 870 0 1 {name=lc1t sig_type=std_logic lab=ms_m}
+C {devices/lab_pin.sym} 2100 930 0 1 {name=lc1b sig_type=std_logic lab=vss}
+T {12 fF, holds the pass-gate charge to 0.1 V} 2040 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1200 0 0 {name=CS
+model=cap_mim_m3_1
+W=2.2
+L=2.2
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1170 0 1 {name=lc2t sig_type=std_logic lab=ms_s}
+C {devices/lab_pin.sym} 2100 1230 0 1 {name=lc2b sig_type=std_logic lab=vss}
+T {as CM} 2040 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MSIP
 W=0.84
 L=0.15
@@ -752,82 +771,6 @@ C {devices/lab_pin.sym} 1780 1200 0 0 {name=l154 sig_type=std_logic lab=ms_s}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 1200 0 1 {name=l156 sig_type=std_logic lab=vdd}
 T {slave inverter} 1740 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MSFN
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 1170 0 1 {name=l157 sig_type=std_logic lab=ms_sf}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l158 sig_type=std_logic lab=ms_sb}
-C {devices/lab_pin.sym} 2120 1230 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1200 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {keeper, min size} 2040 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MSFP
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l161 sig_type=std_logic lab=ms_sf}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l162 sig_type=std_logic lab=ms_sb}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l163 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {keeper, min size} -60 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MSKN
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 1470 0 1 {name=l165 sig_type=std_logic lab=ms_s}
-C {devices/lab_pin.sym} 280 1500 0 0 {name=l166 sig_type=std_logic lab=clk_i}
-C {devices/lab_pin.sym} 320 1530 0 1 {name=l167 sig_type=std_logic lab=ms_sf}
-C {devices/lab_pin.sym} 320 1500 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {keeper gate, on while clk is high} 240 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MSKP
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 1530 0 1 {name=l169 sig_type=std_logic lab=ms_s}
-C {devices/lab_pin.sym} 580 1500 0 0 {name=l170 sig_type=std_logic lab=clk_b}
-C {devices/lab_pin.sym} 620 1470 0 1 {name=l171 sig_type=std_logic lab=ms_sf}
-C {devices/lab_pin.sym} 620 1500 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {keeper gate} 540 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MODN
 W=0.84
 L=0.15
@@ -843,7 +786,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 1470 0 1 {name=l173 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 880 1500 0 0 {name=l174 sig_type=std_logic lab=ms_s}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l174 sig_type=std_logic lab=ms_sb}
 C {devices/lab_pin.sym} 920 1530 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1500 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {drives 30 fF of DAC switches in 1 ns} 840 1550 0 0 0.2 0.2 {}
@@ -863,7 +806,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 1530 0 1 {name=l177 sig_type=std_logic lab=d}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l178 sig_type=std_logic lab=ms_s}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l178 sig_type=std_logic lab=ms_sb}
 C {devices/lab_pin.sym} 1220 1470 0 1 {name=l179 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 1500 0 1 {name=l180 sig_type=std_logic lab=vdd}
 T {2x n for equal edges} 1140 1550 0 0 0.2 0.2 {}
@@ -882,7 +825,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 1470 0 1 {name=l181 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1480 1500 0 0 {name=l182 sig_type=std_logic lab=ms_sb}
+C {devices/lab_pin.sym} 1480 1500 0 0 {name=l182 sig_type=std_logic lab=ms_s}
 C {devices/lab_pin.sym} 1520 1530 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 1500 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {same as the d driver} 1440 1550 0 0 0.2 0.2 {}
@@ -901,7 +844,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l185 sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 1780 1500 0 0 {name=l186 sig_type=std_logic lab=ms_sb}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l186 sig_type=std_logic lab=ms_s}
 C {devices/lab_pin.sym} 1820 1470 0 1 {name=l187 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 1500 0 1 {name=l188 sig_type=std_logic lab=vdd}
 T {same as the d driver} 1740 1550 0 0 0.2 0.2 {}
@@ -953,10 +896,10 @@ C {devices/ipin.sym} -300 240 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} -300 300 0 0 {name=p6 lab=d}
 C {devices/opin.sym} -300 360 0 0 {name=p7 lab=db}
 
-T {evaluation clock, later than the retiming slave closes} -60 2270 0 0 0.3 0.3 {}
+T {delayed clock clk_e, 3 ns after clk through an RC} -60 2270 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MCKN3
 W=0.42
-L=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -972,10 +915,10 @@ C {devices/lab_pin.sym} -20 2400 0 0 {name=le1g sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=le1d sig_type=std_logic lab=clk_x}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=le1s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=le1b sig_type=std_logic lab=vss}
-T {slow stage, delays evaluation} -60 2450 0 0 0.2 0.2 {}
+T {min size, light load on clk_i} -60 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2400 0 0 {name=MCKP3
 W=0.84
-L=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -991,9 +934,9 @@ C {devices/lab_pin.sym} 280 2400 0 0 {name=le2g sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 320 2430 0 1 {name=le2d sig_type=std_logic lab=clk_x}
 C {devices/lab_pin.sym} 320 2370 0 1 {name=le2s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 2400 0 1 {name=le2b sig_type=std_logic lab=vdd}
-T {slow stage, delays evaluation} 240 2450 0 0 0.2 0.2 {}
+T {min size, light load on clk_i} 240 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MCKN4
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -1006,13 +949,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2400 0 0 {name=le3g sig_type=std_logic lab=clk_x}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=le3g sig_type=std_logic lab=clk_d}
 C {devices/lab_pin.sym} 620 2370 0 1 {name=le3d sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 620 2430 0 1 {name=le3s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 2400 0 1 {name=le3b sig_type=std_logic lab=vss}
-T {drives tail and resets, as MCKN2} 540 2450 0 0 0.2 0.2 {}
+T {min size, on the slow RC ramp} 540 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 2400 0 0 {name=MCKP4
-W=1.68
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -1025,11 +968,29 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 2400 0 0 {name=le4g sig_type=std_logic lab=clk_x}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=le4g sig_type=std_logic lab=clk_d}
 C {devices/lab_pin.sym} 920 2430 0 1 {name=le4d sig_type=std_logic lab=clk_e}
 C {devices/lab_pin.sym} 920 2370 0 1 {name=le4s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 2400 0 1 {name=le4b sig_type=std_logic lab=vdd}
-T {drives tail and resets, as MCKP2} 840 2450 0 0 0.2 0.2 {}
+T {min size, on the slow RC ramp} 840 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 2400 0 0 {name=RD
+L=50
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 2370 0 1 {name=le5p sig_type=std_logic lab=clk_x}
+C {devices/lab_pin.sym} 1200 2430 0 1 {name=le5m sig_type=std_logic lab=clk_d}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=le5b sig_type=std_logic lab=vss}
+T {52 kOhm with CD: 3 ns, longer than any time step over the clock edge} 1140 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2400 0 0 {name=CD
+model=cap_mim_m3_1
+W=6
+L=6
+MF=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1500 2370 0 1 {name=le6t sig_type=std_logic lab=clk_d}
+C {devices/lab_pin.sym} 1500 2430 0 1 {name=le6b sig_type=std_logic lab=vss}
+T {78 fF MIM, adds no transistor} 1440 2450 0 0 0.2 0.2 {}
 T {latch buffer, keeps the master gate kick off the SR latch} -60 2570 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MBFN1
 W=0.42
@@ -1069,7 +1030,84 @@ C {devices/lab_pin.sym} 320 2730 0 1 {name=lb2d sig_type=std_logic lab=sr_bx}
 C {devices/lab_pin.sym} 320 2670 0 1 {name=lb2s sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 320 2700 0 1 {name=lb2b sig_type=std_logic lab=vdd}
 T {min size, light load on sr_q} 240 2750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2700 0 0 {name=MBFN2
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2400 0 0 {name=MCKN5
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=le7g sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=le7d sig_type=std_logic lab=clk_eb}
+C {devices/lab_pin.sym} 1820 2430 0 1 {name=le7s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 2400 0 1 {name=le7b sig_type=std_logic lab=vss}
+T {min size, drives two pass gates} 1740 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2400 0 0 {name=MCKP5
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=le8g sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 2120 2430 0 1 {name=le8d sig_type=std_logic lab=clk_eb}
+C {devices/lab_pin.sym} 2120 2370 0 1 {name=le8s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 2400 0 1 {name=le8b sig_type=std_logic lab=vdd}
+T {min size, drives two pass gates} 2040 2450 0 0 0.2 0.2 {}
+T {StrongARM enable, rises with clk and falls 3 ns after it} -60 2870 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3000 0 0 {name=MCKN7
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 2970 0 1 {name=ls2d sig_type=std_logic lab=sa_enb}
+C {devices/lab_pin.sym} 880 3000 0 0 {name=ls2g sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 920 3030 0 1 {name=ls2s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 3000 0 1 {name=ls2b sig_type=std_logic lab=vss}
+T {nor, min size} 840 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3000 0 0 {name=MCKP7
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 3030 0 1 {name=ls4d sig_type=std_logic lab=sa_enb}
+C {devices/lab_pin.sym} 1480 3000 0 0 {name=ls4g sig_type=std_logic lab=clk_e}
+C {devices/lab_pin.sym} 1520 2970 0 1 {name=ls4s sig_type=std_logic lab=sa_x}
+C {devices/lab_pin.sym} 1520 3000 0 1 {name=ls4b sig_type=std_logic lab=vdd}
+T {nor stack} 1440 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3000 0 0 {name=MCKN8
 W=0.84
 L=0.15
 nf=1
@@ -1083,12 +1121,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 2700 0 0 {name=lb3g sig_type=std_logic lab=sr_bx}
-C {devices/lab_pin.sym} 620 2670 0 1 {name=lb3d sig_type=std_logic lab=sr_buf}
-C {devices/lab_pin.sym} 620 2730 0 1 {name=lb3s sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 2700 0 1 {name=lb3b sig_type=std_logic lab=vss}
-T {drives the master pass gate} 540 2750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2700 0 0 {name=MBFP2
+C {devices/lab_pin.sym} 1820 2970 0 1 {name=ls5d sig_type=std_logic lab=sa_en}
+C {devices/lab_pin.sym} 1780 3000 0 0 {name=ls5g sig_type=std_logic lab=sa_enb}
+C {devices/lab_pin.sym} 1820 3030 0 1 {name=ls5s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 3000 0 1 {name=ls5b sig_type=std_logic lab=vss}
+T {drives tail and resets, as MCKN2} 1740 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 3000 0 0 {name=MCKP8
 W=1.68
 L=0.15
 nf=1
@@ -1102,8 +1140,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 880 2700 0 0 {name=lb4g sig_type=std_logic lab=sr_bx}
-C {devices/lab_pin.sym} 920 2730 0 1 {name=lb4d sig_type=std_logic lab=sr_buf}
-C {devices/lab_pin.sym} 920 2670 0 1 {name=lb4s sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 920 2700 0 1 {name=lb4b sig_type=std_logic lab=vdd}
-T {drives the master pass gate} 840 2750 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 3030 0 1 {name=ls6d sig_type=std_logic lab=sa_en}
+C {devices/lab_pin.sym} 2080 3000 0 0 {name=ls6g sig_type=std_logic lab=sa_enb}
+C {devices/lab_pin.sym} 2120 2970 0 1 {name=ls6s sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 3000 0 1 {name=ls6b sig_type=std_logic lab=vdd}
+T {drives tail and resets, as MCKP2} 2040 3050 0 0 0.2 0.2 {}
