@@ -206,12 +206,12 @@ At one code the ramp's end moved from 0.65 (ss_cold) to 1.34 (ff_hot) of its tt 
 7.15 Tuning against the string
 ------------------------------
 
-The ramp copies see the ramp through an attenuation of about 0.96 that depends on the gate capacitance. The tuning comparator therefore compares its own copy of the ramp (g3) with the string's top, 36 units above the copy's refresh level, and the pairs compare their copies with 9 and 27 units of the same string. With equal attenuation the crossings fall at a quarter and three quarters of the tuned ramp, and the string current and the attenuation drop out of the pulse area, which is I_b times half the tuned ramp time. vref enters only through I_ref. The string current is 0.96 uA, so the ramp ends near 0.9 V.
+The ramp copies see the ramp through an attenuation of about 0.96 that depends on the gate capacitance. The tuning comparator therefore compares its own copy of the ramp (g3) with the string's top, 36 units above the copy's refresh level, and the pairs compare their copies with 9 and 27 units of the same string. With equal attenuation the crossings fall at a quarter and three quarters of the tuned ramp, and the string current and the attenuation drop out of the pulse area, which is I_b times half the tuned ramp time. vref enters only through I_ref. The string carries 3.4 uA through 6.25 kOhm units, so the ramp ends near 0.85 V and the crossings keep about 0.2 V from their pairs' thresholds at both edges.
 
 7.16 String settling at ss_cold
 -------------------------------
 
-With 3.2 pF on the string's top, the string settled with a time constant of several microseconds, its top was still rising during the search at ss_cold, and the search ended at code 112 where about 50 was right. The decoupling is now 0.8 pF on the top and 0.45 pF on the other taps.
+With 3.2 pF on the string's top and 1 uA through 25 kOhm units, the string settled with a time constant of several microseconds, its top was still rising during the search at ss_cold, and the search ended at code 112 where about 50 was right. Smaller decoupling alone was not enough once the tuning comparator's threshold input needed its own 3.2 pF (7.26), because a 1 uA string takes over 4 us just to charge it. The string now carries 3.4 uA through units a quarter as long, with 0.45 pF on the top and 0.2 pF on the other taps, and its top settles within about 8 us of the supply at tt.
 
 7.17 Dump into vdd left the output node high
 ---------------------------------------------
@@ -322,9 +322,33 @@ What is left is slow (flicker) noise of the devices that set the V1 and V2 level
 7.26 Kickback on the tuning threshold
 -------------------------------------
 
-The tuning comparator's threshold input sat on the string's top (0.8 pF once the string was made faster), while its ramp input sat on the 3.2 pF copy, so the evaluation's kickback pulled the threshold about four times further than the copy. The first trial after the wait then decided a ramp 60 mV short as long enough and kept the MSB (code 128 where about 107 was right, a pulse 6.8% wide and a decode error of -0.016 FS at tt). The threshold input now has its own node (tref), 100 kOhm from the top with 3.2 pF, so both inputs take the kickback alike.
+The tuning comparator's threshold input sat on the string's top (0.8 pF once the string was made faster), while its ramp input sat on the 3.2 pF copy, so the evaluation's kickback pulled the threshold about four times further than the copy. The first trial after the wait then decided a ramp 60 mV short as long enough and kept the MSB (code 128 where about 107 was right, a pulse 6.8% wide and a decode error of -0.016 FS at tt). The threshold input now has its own node (tref), 100 kOhm from the top with 3.2 pF, so both inputs take the kickback alike. The DAC current had been trimmed 7.5% down to offset the wide pulses before the cause was found; it is back at I_ref/2.
 
 7.27 Tuning latch reset at the rising edge
 ------------------------------------------
 
 The tuning comparator evaluated for the whole low clock phase. By the rising edge its input had reversed (the ramp had been reset), and the edge tipped the regenerated StrongARM over while the latch's inputs were still open, so tune lasted only until the rising edge and the search read it wrong. The evaluation now ends on n5, about 4 ns after the falling edge, once the decision is made and before the rising edge, and the latch's inputs are closed from then on.
+
+7.28 Tuning accuracy: three attempts
+------------------------------------
+
+The gain rows depend on the tuning: a code that stops short of the threshold or passes it moves the crossings and the pulse width with it, by 0.3% a step. Three attempts were made at the tuning comparator's accuracy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 55 35
+
+   * - Attempt
+     - Change
+     - Result (whole modulator, mismatch samples)
+   * - 1
+     - StrongARM with its threshold input on the string's top (0.8 pF), evaluating to the end of the low phase.
+     - Tuned code 128 to 192 at tt where about 100 is right; gain error -6.0% to -8.8% at tt
+   * - 2
+     - Threshold on its own 3.2 pF node (tref), evaluation ended on n5, latch inputs closed outside it, string at 3.4 uA.
+     - Gain error +3.4% to +3.9% at tt, -0.3% to -2.9% at ss_cold, +15.0% to +17.6% at ff_hot (code 128 at ff_hot, where about 170 is right)
+   * - 3
+     - Attempt 2 with a slower first delay stage, so the reset starts later, or with the evaluation ended on n3 and a stronger tail.
+     - Slower stage: the first trial still decided a ramp 81 mV long as short at ff_hot (code 127), tt decoded +0.019 FS, and the supply rose to 90.04 uA; n3 and a stronger tail: decisions wrong by up to 160 mV at ff_hot. Neither was kept.
+
+Attempt 2 is the design as it stands. Its decisions are right to within about 15 mV once the search is under way, but the first trials after the wait are not reliable at ff_hot, and the search cannot recover from a wrong upper bit. The trials' inputs sit at about 1.35 V, where the input pair is deep in strong inversion and the evaluation overlaps the start of the reset at the fast corner. A comparator whose inputs sit lower (a tuning copy refreshed to ground and compared with a 36-unit tap above ground), or a sampled input isolated from the reset, is the next step, and dc_gain_error at ff_hot stays in the pending list.

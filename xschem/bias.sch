@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 700 120 0 0 {name=l63 lab=vss}
 T {Copies of I_ref} 1000 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1020 -30 0 0 {name=RC1 L=131 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1140 -30 0 0 {name=RC2 L=262 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1260 -30 0 0 {name=RC3 L=283 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1260 -30 0 0 {name=RC3 L=262 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l64 lab=vdd}
 C {devices/lab_pin.sym} 1140 -60 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1260 -60 0 1 {name=l66 lab=vdd}
@@ -169,8 +169,8 @@ C {devices/lab_pin.sym} 1120 -30 0 0 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1240 -30 0 0 {name=l70 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 30 0 0 {name=MC1 W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 30 0 0 {name=MC2 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 30 0 0 {name=MC3 W=3.7 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {DAC: 0.925 I_ref / 2 sets the full scale through the DAC's 1:4 tail mirror; the 7.5% below I_ref / 2 takes in the tuning threshold's offset, set from the tt decode} 1200 90 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 30 0 0 {name=MC3 W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {DAC: I_ref / 2 sets the full scale through the DAC's own 1:4 tail mirror} 1200 90 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l72 lab=oa}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l73 lab=oa}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l74 lab=oa}

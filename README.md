@@ -1,8 +1,12 @@
 # WHARF
 
-WHARF is a second-order, 1-bit continuous-time delta-sigma modulator on SKY130 for the sensor and audio ADC of a microcontroller. It runs from a 2.048 MHz clock, resolves a 16 kHz band (OSR 64) and has a full scale of ±1.0 V differential on a 1.8 V supply. Its feedback DAC gives a smooth bump of current whose area is set by ratios (a ramp crossing two fractions of vref) and whose current is close to zero at both clock edges that move it, so the edge jitter of an on-chip RC-oscillator clock moves little charge. An R·C tuning loop (rc_tune) sets 4-bit capacitor banks in both integrators at start-up.
+WHARF is a second-order, 1-bit continuous-time delta-sigma modulator on SKY130 for the sensor and audio ADC of a microcontroller. It runs from a 2.048 MHz clock, resolves a 16 kHz band (OSR 64) and has a full scale of ±1.0 V differential on a 1.8 V supply. Its feedback DAC gives a smooth bump of current whose area is set by ratios and whose current is close to zero at both clock edges that move it, so the edge jitter of an on-chip RC-oscillator clock moves little charge.
 
-## 1. Block diagram
+## 1. Design
+
+At every falling clock edge a ramp capacitor is reset and then charged by a copy of I_ref = vref/R_ref, where R_ref is made of the input resistors' res_high_po unit. Three capacitively coupled copies of the ramp are refreshed at the end of the reset. For each output pair of the DAC, a stack of two NMOS steering pairs on one tail compares two of the copies with the levels of a resistor string: the lower pair turns the tail on when the ramp passes V1 (a quarter of the tuned ramp), and the upper pair turns it off at V2 (three quarters). The bump I_b·s1·(1 - s2) therefore carries no current at either switching edge, and the nodes that move with the ramp at the edges drain into dumps, not into the output. The data switches steer the stack to one summing node or the other, and the outputs are dumped into vref while the ramp resets. Constant PMOS sources of half the mean sink current hold the summing nodes' common mode at vref.
+
+The tuning logic rc_tune sets an 8-bit bank of the ramp capacitor (208 fixed units) so that a third copy of the ramp reaches the top of the same string at the falling edge, where a tuning comparator samples it on strobed periods only. The crossings then fall at a quarter and three quarters of the tuned ramp, so the pulse area is I_b times half the tuned ramp time, whatever the string current, the coupling attenuation or the clock's duty, and the full scale follows R_in/R_ref. The upper four bits of the code set 4-bit banks in C1 and C2, offset by half a step, and are latched when ready rises. After ready, rc_tune keeps tracking with a strobe every 64 periods.
 
 The signal path is shown below.
 
@@ -11,26 +15,27 @@ The signal path is shown below.
               │   └─────────────┘ (resonator)   │          │
               │ sum1p/n            ▲ sum2p/n     │          │
               └──────────── shaped_dac ◄─────────┴── clk ◄──┘
-    bias: beta multiplier with start-up, I_ref = vref/R_ref, period reference I_f, tuning comparison
-    rc_tune (SystemVerilog): en, clk, tune ──► code[3:0] to C1, C2 and the comparison, ready
+                              │ tune ▲ ramp_code, strobe
+    bias: beta multiplier with start-up, I_ref = vref / R_ref and its copies, ramp source
+    rc_tune (SystemVerilog): clk, en, tune ──► ramp_code[7:0], loop_code[3:0] to C1 and C2, strobe, ready
+
+The top cell and its leaves have the following ports.
+
+| Cell | Ports |
+|---|---|
+| wharf | vdd vss vinp vinn vref clk dout tune strobe ramp_code7..0 loop_code3..0 |
+| integrator1 | vdd vss vinp vinn sump sumn voutp voutn rgp rgn vref ibias iref code0..3 |
+| integrator2 | vdd vss vinp vinn sump sumn voutp voutn vref ibias iref code0..3 |
+| comparator | vdd vss inp inn clk d db |
+| shaped_dac | vdd vss clk d db vref iref iramp ramp_code7..0 strobe tune out1p out1n out2p out2n |
+| bias | vdd vss vref ibias1 ibias2 iref1 iref2 irefd iramp |
+| rc_tune | clk en tune ramp_code[7:0] loop_code[3:0] strobe ready |
+
+rc_tune is logic that runs in Icarus through d_cosim in every whole-modulator run, so wharf exposes its nets. en goes to rc_tune only, and must rise after the supply is within its range. The bias has no enable and no clocked part: every current starts with the supply.
 
 ## 2. Results
 
-The table below gives the figures of the first complete transistor-level cut. Every figure is from the schematic (no layout is drawn yet), at the typical corner (tt, 1.8 V, 27 C), and names the bench run that made it: `signoff sim signoff/wharf.toml BENCH --corner tt` on 2026-12-21. The full set of corners and mismatch runs is made by `make test`, and signoff/pending lists every row that is not met yet.
-
-| Row | Limit | Figure | Run | View |
-|---|---|---|---|---|
-| +0.25 FS decode error | ±0.015 FS | +0.0109 FS (decoded 0.2609 FS) | modulator_typ | schematic |
-| Supply current | ≤ 90 uA | 97.2 uA (not met) | modulator_typ | schematic |
-| Tuned code at tt | | 4 of 15, ready 73.0 periods after en | modulator_typ | schematic |
-| CPU per clock period | ≤ 1 s | 3.44 s (not met) | modulator_typ, ngspice's own accounting | schematic |
-| DAC edge current | ≤ 4% | 16.1% (not met) | dac_edge | schematic |
-| DAC pulse area against I_ref·T/2 | | +4.0% | dac_edge | schematic |
-| Integrator loop margin (smallest) | ≥ 45° | 57.2° | stability | schematic |
-| Comparator decision errors (±1 mV and large inputs) | | 0 | comparator_tran | schematic |
-| rc_tune through d_cosim, two targets | | both found, ready after 73.0 periods | tune_cosim | logic in Icarus |
-
-The input-noise estimate, the start-up time and the model rows are not met or not built yet, as signoff/pending says. `make test` on a clean clone with an empty HOME took 59 minutes on 8 cores on 2026-12-21 and ended SIGNOFF OPEN, with typ_dc_accuracy the one row met (+0.0109 FS at tt).
+RESULTS_TABLE
 
 ## 3. Use
 
@@ -41,7 +46,7 @@ Two commands cover normal work.
 | `make typ` | netlists the cells, builds rc_tune for Icarus and runs the whole modulator at the typical corner |
 | `make test` | netlists, builds, runs the Tcl unit tests and then `signoff run signoff/wharf.toml` |
 
-`make coeffs` prints the loop coefficients and components of both NTFs, and `make unit` runs the Tcl unit tests alone. What is not met or not built yet is listed in signoff/pending, which CI prints.
+`make coeffs` prints the loop coefficients, `make unit` runs the Tcl unit tests alone, `make tune-logic` runs rc_tune's self-checking bench and reset test in Icarus, and `make crossings` runs the block benches at the crossings of the specification's ranges (outside CI, see the design notes). The integrator_ac and comparator_tran benches have no row and run in `make crossings` only. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## 4. Tools
 
@@ -52,7 +57,7 @@ The project needs the tools below on the PATH, and the sky130A kit under $PDK_RO
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, with d_cosim for the logic |
 | xschem | netlists of the schematics |
-| Icarus Verilog 13 | rc_tune inside ngspice |
+| Icarus Verilog 13 | rc_tune inside ngspice, and its own bench |
 | tclsh 8.6 | scripts and unit tests |
 | GNU make | the targets above |
 
@@ -62,8 +67,10 @@ The project needs the tools below on the PATH, and the sky130A kit under $PDK_RO
 |---|---|
 | xschem/ | the five leaf cells, the top cell wharf and their symbols |
 | rtl/ | rc_tune |
-| benches/ | ngspice testbenches |
-| scripts/ | loop mapping, decoder and netlist helpers, in Tcl |
-| tests/ | Tcl unit tests and their cases |
+| tb/ | rc_tune's self-checking bench and reset test |
+| benches/ | ngspice testbenches and the shared stimulus of the modulator decks |
+| scripts/ | loop mapping, decoder, worst-of pick and netlist helper, in Tcl |
+| tests/ | Tcl unit tests, and the planted fault under tests/faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
+| crossings/ | configuration of the crossing runs, outside CI |
 | doc/ | design review and design notes |
