@@ -352,3 +352,50 @@ The gain rows depend on the tuning: a code that stops short of the threshold or 
      - Slower stage: the first trial still decided a ramp 81 mV long as short at ff_hot (code 127), tt decoded +0.019 FS, and the supply rose to 90.04 uA; n3 and a stronger tail: decisions wrong by up to 160 mV at ff_hot. Neither was kept.
 
 Attempt 2 is the design as it stands. Its decisions are right to within about 15 mV once the search is under way, but the first trials after the wait are not reliable at ff_hot, and the search cannot recover from a wrong upper bit. The trials' inputs sit at about 1.35 V, where the input pair is deep in strong inversion and the evaluation overlaps the start of the reset at the fast corner. A comparator whose inputs sit lower (a tuning copy refreshed to ground and compared with a 36-unit tap above ground), or a sampled input isolated from the reset, is the next step, and dc_gain_error at ff_hot stays in the pending list.
+
+3.6 Integrator banks follow the eight-bit ramp bank
+---------------------------------------------------
+
+The ramp capacitor is 208 fixed units and an 8-bit bank, and C1 and C2 take its upper four bits. Each integrator capacitor is 13 fixed units, one half unit and a 1, 2, 4, 8 bank, so C = unit·(13.5 + loop_code) follows the ramp with a residue centred on zero. The units are 347 fF (12.99 um square) in C1 and 90.2 fF (6.528 um square) in C2, which give 7.296 pF and 1.894 pF at the 21 units that the ramp bank holds at tt. Each half unit keeps the unit's L and takes the W that halves its capacitance, because halving the area alone leaves its perimeter term high. The kit trims 25 nm from every MIM edge, so the simulated units are about 0.5% small.
+
+3.7 Integrator2 margin at loop code 0
+-------------------------------------
+
+With the smaller fixed part, C2 at loop code 0 is 1.22 pF where the first cut had 1.42 pF, and integrator2's differential loop read 37° at tt in the stability bench. A larger Miller capacitor made it worse (21°), and a smaller one (0.4 pF, 14 um square) gives 48.7° at tt, 62.7° as the smallest of all loops at ss_cold and 50.3° at ff_hot. At tt and ff_hot that loop crosses unity near 14 kHz at code 0, far below the other loops' 3 MHz to 7 MHz, which points at a low loop gain at the bench's operating point rather than at the OTA's crossover; it has not been traced further.
+
+9. Crossings of the ranges
+==========================
+
+``make crossings`` runs the block benches that carry rows (dac_edge, stability, startup) at the crossings of the specification's ranges, from crossings/wharf_crossings.toml, outside CI. It was run once on 2026-12-22, before integrator2's Miller capacitor was reduced (3.7), with the following results. integrator_ac and comparator_tran carry no row, so signoff does not run them there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Crossing
+     - dac_edge (edge current, ramp code)
+     - stability (smallest margin)
+     - startup (settle)
+     - Verdict
+   * - slow and cold (ss, 1.62 V, -40 C, R and C high)
+     - 3.29%, 31
+     - 36.9° (integrator2, code 0)
+     - 3.10 us
+     - margin missed
+   * - fast and hot at low supply (ff, 1.62 V, 85 C, R and C low)
+     - 2.06%, 165
+     - 52.1°
+     - 0.99 us
+     - met
+   * - slow transistors, passives low (ss, 1.62 V, -40 C, R and C low)
+     - 2.48%, 219
+     - 34.4° (integrator2, code 0)
+     - 2.55 us
+     - margin missed
+   * - fast transistors, passives high (ff, 1.98 V, 85 C, R and C high)
+     - 5.35%, 2
+     - 53.9°
+     - 1.39 us
+     - edge current missed
+
+The margin misses are integrator2's loop at code 0, which the smaller Miller capacitor of 3.7 raised from 37° to 48.7° at tt; the crossings have not been rerun since. The edge current at fast transistors with high passives comes with a ramp code of 2, at the bottom of the bank, where the tuning has no room left. Both are listed in signoff/pending.

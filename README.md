@@ -35,7 +35,23 @@ rc_tune is logic that runs in Icarus through d_cosim in every whole-modulator ru
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives each transistor row at the three sign-off corners. Every figure is from the schematic (no layout is drawn yet) and comes from `signoff sim signoff/wharf.toml BENCH --corner CORNER` on 2026-12-22 with the committed netlists, three fixed-seed mismatch samples where the row takes them. The full sign-off run of CI prints the same rows, and signoff/pending lists every row that is not met.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| +0.25 FS decode error | ±0.015 FS | +0.0111 FS | | | modulator_typ |
+| Supply current | ≤ 90 uA | 89.7 uA (vref 0.11 uA) | | | modulator_typ |
+| Offset, 3 samples | ±0.02 FS | +0.003 to +0.007 FS | +0.002 to +0.005 FS | +0.003 to +0.006 FS | modulator_dc |
+| Gain error, 3 samples | ±4% | +1.9% to +8.4% (not met) | -1.1% to -1.4% | +5.4% to +18.0% (not met) | modulator_dc |
+| DAC edge current | ≤ 4% | 3.41% | 3.29% | 3.76% | dac_edge |
+| Input noise (estimate) | ≤ 40 uV | 117 uV (not met) | 126 uV (not met) | 143 uV (not met) | frontend_noise |
+| Smallest loop phase margin | ≥ 45° | 48.7° | 62.7° | 49.2° | stability |
+| Bias start-up to 2% | ≤ 30 us | 1.7 us | 3.1 us | 1.0 us (crossing run) | startup |
+| rc_tune bench failures, reset unknowns | 0, 0 | 0, 0 | | | tune_logic |
+
+The noise figures at ss_cold and ff_hot were taken before the string current was raised to 3.4 uA, which lowered the tt figure from 144 uV to 117 uV. The gain error follows the tuned code, which scatters by up to 25 codes between runs (tt codes 63 to 87): see design notes 7.28. Tuned ramp codes were 71 at tt (modulator_typ), 36 to 43 at ss_cold and 128 to 161 at ff_hot (modulator_dc), and ready rises 20.76 us after the supply ramp starts (about 40 periods after en).
+
+The whole modulator costs 0.251 s of analysis time per clock period on a 50-period run of modulator_typ at tt on the 8-core development host, where the first cut's modulator_typ took 1.159 s (57.9 s for 50 periods, with the first cut's options) and 0.315 s with `.option xtrtol=7 bypass=1 klu`: a ratio of 0.22 to the first cut. The 340-period modulator_typ reports 0.22 s to 0.29 s per period depending on the host's load.
 
 ## 3. Use
 
