@@ -35,7 +35,7 @@ rc_tune is logic that runs in Icarus through d_cosim in every whole-modulator ru
 
 ## 2. Results
 
-The table below gives each transistor row at the three sign-off corners. Every figure is from the schematic (no layout is drawn yet) and comes from `signoff sim signoff/wharf.toml BENCH --corner CORNER` on 2026-12-22 with the committed netlists, three fixed-seed mismatch samples where the row takes them. The full sign-off run of CI prints the same rows, and signoff/pending lists every row that is not met.
+The table below gives each transistor row at the three sign-off corners. Every figure is from the schematic (no layout is drawn yet) and comes from the sign-off run of `.ci/run` on a clean clone of commit a03fa5d on 2026-12-22 (build/signoff/wharf/spec/values.csv of that run), with three fixed-seed mismatch samples where the row takes them. signoff/pending lists every row that is not met.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -43,15 +43,15 @@ The table below gives each transistor row at the three sign-off corners. Every f
 | Supply current | ≤ 90 uA | 89.7 uA (vref 0.11 uA) | | | modulator_typ |
 | Offset, 3 samples | ±0.02 FS | +0.003 to +0.007 FS | +0.002 to +0.005 FS | +0.003 to +0.006 FS | modulator_dc |
 | Gain error, 3 samples | ±4% | +1.9% to +8.4% (not met) | -1.1% to -1.4% | +5.4% to +18.0% (not met) | modulator_dc |
-| DAC edge current | ≤ 4% | 3.41% | 3.29% | 3.76% | dac_edge |
-| Input noise (estimate) | ≤ 40 uV | 117 uV (not met) | 126 uV (not met) | 143 uV (not met) | frontend_noise |
+| DAC edge current | ≤ 4% | 3.52% | 3.24% | 3.74% | dac_edge |
+| Input noise (estimate) | ≤ 40 uV | 117 uV (not met) | 99 uV (not met) | 119 uV (not met) | frontend_noise |
 | Smallest loop phase margin | ≥ 45° | 48.7° | 62.7° | 49.2° | stability |
-| Bias start-up to 2% | ≤ 30 us | 1.7 us | 3.1 us | 1.0 us (crossing run) | startup |
+| Bias start-up to 2% | ≤ 30 us | 1.7 us | 3.1 us | 0.8 us | startup |
 | rc_tune bench failures, reset unknowns | 0, 0 | 0, 0 | | | tune_logic |
 
-The noise figures at ss_cold and ff_hot were taken before the string current was raised to 3.4 uA, which lowered the tt figure from 144 uV to 117 uV. The gain error follows the tuned code, which scatters by up to 25 codes between runs (tt codes 63 to 87): see design notes 7.28. Tuned ramp codes were 71 at tt (modulator_typ), 36 to 43 at ss_cold and 128 to 161 at ff_hot (modulator_dc), and ready rises 20.76 us after the supply ramp starts (about 40 periods after en).
+Raising the string current to 3.4 uA lowered the tt noise figure from 144 uV to 117 uV (design notes 7.25). The gain error follows the tuned code, which scatters by up to 25 codes between runs (tt codes 63 to 87): see design notes 7.28. Tuned ramp codes were 71 at tt (modulator_typ), 36 to 43 at ss_cold and 128 to 161 at ff_hot (modulator_dc), and ready rises 20.76 us after the supply ramp starts (about 40 periods after en).
 
-The whole modulator costs 0.251 s of analysis time per clock period on a 50-period run of modulator_typ at tt on the 8-core development host, where the first cut's modulator_typ took 1.159 s (57.9 s for 50 periods, with the first cut's options) and 0.315 s with `.option xtrtol=7 bypass=1 klu`: a ratio of 0.22 to the first cut. The 340-period modulator_typ reports 0.22 s to 0.29 s per period depending on the host's load.
+The whole modulator costs 0.251 s of analysis time per clock period on a 50-period run of modulator_typ at tt on the 8-core development host, where the first cut's modulator_typ took 1.159 s (57.9 s for 50 periods, with the first cut's options) and 0.315 s with `.option xtrtol=7 bypass=1 klu`: a ratio of 0.22 to the first cut, inside the quarter that the CPU budget of WHARF architecture, section 4, asks for, though the absolute 0.251 s is above that section's 0.23 s, which was measured against 0.92 s for the first cut on a less loaded host. The 340-period modulator_typ reports 0.22 s to 0.29 s per period depending on the host's load. The clean-clone CI run above took 6 min 26 s of wall time and 2308 s (38.5 CPU-min, user plus system, from `/usr/bin/time -v`) on the same 8-core host, against the 56 CPU-min of the CPU budget in WHARF architecture, section 4; at 4 times slower on 2 cores that is about 77 minutes, inside CI's 120 minutes.
 
 ## 3. Use
 
