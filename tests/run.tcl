@@ -20,6 +20,19 @@ proc test {name body} {
     }
 }
 
+# Runs one of the project's scripts as a command with SIGNOFF_DIR set to
+# folder, and returns its exit code and everything it printed.
+proc run_script {name folder args} {
+    global root
+    set ::env(SIGNOFF_DIR) $folder
+    set code 0
+    set script [file join $root scripts $name]
+    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $code $output]
+}
+
 proc assert_close {got want tolerance {what value}} {
     if {![string is double -strict $got] || abs($got - $want) > $tolerance} {
         error "$what is $got, expected $want within $tolerance"

@@ -43,6 +43,15 @@ test "a sign swap in the integrator is seen" {
 # Mapped sets
 # ============================================================================
 
+# Largest distance between a scaled response and its target, sample by sample.
+proc worst_miss {response target scale} {
+    set worst 0.0
+    foreach got $response want $target {
+        set worst [expr {max($worst, abs($got / $scale - $want))}]
+    }
+    return $worst
+}
+
 proc mapped_error {ntf pulse {tamper {}}} {
     set values [::wharf::loop::components [::wharf::loop::map_ntf $ntf $pulse] [::wharf::coeffs::design]]
     foreach {key factor} $tamper {
@@ -50,11 +59,7 @@ proc mapped_error {ntf pulse {tamper {}}} {
     }
     set target [::wharf::loop::target_response $ntf 16]
     set response [::wharf::loop::pulse_response [::wharf::loop::physical_system $values] $pulse 16]
-    set worst 0.0
-    foreach got $response want $target {
-        set worst [expr {max($worst, abs($got / [dict get $values scale] - $want))}]
-    }
-    return $worst
+    return [worst_miss $response $target [dict get $values scale]]
 }
 
 foreach {label ntf} [::wharf::coeffs::product_ntfs] {
@@ -154,11 +159,7 @@ proc drawn_error {ntf pulse {level_factor 1.0}} {
     set values [component_set $ntf $pulse]
     set target [::wharf::loop::target_response $ntf 12]
     set response [::wharf::loop::pulse_response [drawn_loop $values $pulse $level_factor] $pulse 12]
-    set worst 0.0
-    foreach got $response want $target {
-        set worst [expr {max($worst, abs($got / [dict get $values scale] - $want))}]
-    }
-    return $worst
+    return [worst_miss $response $target [dict get $values scale]]
 }
 
 foreach {label ntf} [::wharf::coeffs::product_ntfs] {

@@ -550,15 +550,9 @@ test "an unset supply fails" {
 # ============================================================================
 
 proc run_decode {folder args} {
-    global root vdd
-    set ::env(SIGNOFF_DIR) $folder
+    global vdd
     set ::env(SIGNOFF_VDD) $vdd
-    set code 0
-    set script [file join $root scripts decode.tcl]
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-    }
-    return [list $code $output]
+    return [run_script decode.tcl $folder {*}$args]
 }
 
 test "the command prints the typ figures" {

@@ -97,7 +97,7 @@ test "an unknown mode fails" {
 # ============================================================================
 
 proc run_worst {name lines args} {
-    global root worst_scratch
+    global worst_scratch
     set folder [file join $worst_scratch $name]
     file delete -force $folder
     file mkdir $folder
@@ -106,13 +106,7 @@ proc run_worst {name lines args} {
         puts $handle [join $lines \n]
         close $handle
     }
-    set ::env(SIGNOFF_DIR) $folder
-    set code 0
-    set script [file join $root scripts worst.tcl]
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
-        set code [lindex [dict get $options -errorcode] 2]
-    }
-    return [list $code $output]
+    return [run_script worst.tcl $folder {*}$args]
 }
 
 test "the command prints the pick and where it came from" {
