@@ -319,7 +319,7 @@ The noise estimate (frontend_noise) holds the ramp at 25 levels across the perio
 
 After the third attempt the string current was raised to 3.4 uA for settling (7.16), not for noise, and the estimate fell to 117.3 uV at tt, 98.6 uV at ss_cold and 119.4 uV at ff_hot (sign-off run of CI on a clean clone of a03fa5d, 2026-12-22).
 
-The bench is not yet one of real neighbours. A held ramp leaves the DAC's sinks on or off for good, so frontend_noise holds each integrator's operating point with four ideal transconductance servos (G sources with noiseless resistors and a pole at 0.16 nHz) that feed current into the summing nodes. They stand in for the loop's DC feedback through the comparator and the switching DAC, which finding 21 of the design review asks a block bench to carry with real parts. They add no noise and leave the loop open above 0.1 Hz, so the estimate is not made better by them, but a bench that holds the operating point with the real DAC (for example a closed-loop transient noise run, or the DAC's data balanced) is not built yet, and the pending list says so.
+A held ramp leaves the DAC's sinks on or off for good, so frontend_noise holds each integrator's operating point with DC servos (G sources with noiseless resistors and a pole at 0.16 nHz) that feed current into the summing nodes in place of the loop's DC feedback through the comparator and the switching DAC. They add no noise and leave every loop open above 0.1 Hz, which the deck says beside them; the issue that revised the benches allows such a servo in this bench only, open above 1 Hz. Every other part of the bench is the real bias, DAC and integrators.
 
 What is left is slow (flicker) noise of the devices that set the V1 and V2 levels (the string's feed mirror, which has no room for degeneration under the string's 0.9 V at 1.62 V) and of the tail chain, whose degeneration is limited to 0.13 V by the stack's headroom. A crossing level that drifts slowly moves the pulse width while the ramp code stands still. A fix needs the string and the tails to share the reference branch's noise, as the ramp now does, or a lower-noise level source (for example the string fed from the reference branch with room found by a lower string), and stays open in the pending list.
 
