@@ -43,7 +43,7 @@ xcomp vdd 0 out2p out2n clk d db comparator
 
 .control
 set num_threads=1
-save v(vdd) i(vmeter1p) i(vmeter1n) i(vmeter2p) i(vmeter2n)
+save v(vdd) v(clk) i(vinputp) i(vinputn) v(xdac.rst) v(xdac.ckt) v(vinp) v(vinn) v(sum1p) v(sum1n) i(vmeter1p) i(vmeter1n) i(vmeter2p) i(vmeter2n)
 + v(ramp_code7) v(ramp_code6) v(ramp_code5) v(ramp_code4) v(ramp_code3) v(ramp_code2) v(ramp_code1) v(ramp_code0)
 + v(loop_code3) v(loop_code2) v(loop_code1) v(loop_code0)
 run
@@ -112,6 +112,70 @@ foreach branch 1p 1n 2p 2n
   let peak_ua = 1e6 * peak
   echo "peak_out{$branch}_ua = $&peak_ua"
 end
+
+* Charge lost through OTA1's finite bandwidth (design-review finding 24):
+* while a pulse flows, the summing nodes leave their virtual ground and the
+* excursion drives charge through R_in and the T-network instead of onto
+* C1. R_in is read from the bench itself (its mean drop over the input
+* sources' mean current), so it follows the corner's resistors. The loss is
+* printed as a share of each period's differential pulse charge. The
+* T-network, seen from a summing node, is 40 + 10 || R_c units of 52 um of
+* the same poly as R_in's 10 units (R_c is 10.67 um), so an excursion drives
+* this share of its R_in charge through it as well.
+let tnet_share = 10 / (40 + 1 / (1 / 10 + 52 / 10.67))
+let t1 = first * period
+let t2 = (first + count) * period
+let vin_diff = v(vinp) - v(vinn)
+let vsum_diff = v(sum1p) - v(sum1n)
+* the input sources' currents are R_in's currents, into the summing nodes
+let iin_diff = i(vinputn) - i(vinputp)
+meas tran rin_drop avg vin_diff from=$&t1 to=$&t2
+meas tran rin_sum avg vsum_diff from=$&t1 to=$&t2
+meas tran rin_current avg iin_diff from=$&t1 to=$&t2
+let r_in = (rin_drop - rin_sum) / rin_current
+let r_in_kohm = r_in / 1e3
+echo "r_in_kohm = $&r_in_kohm"
+let idac_diff = i(vmeter1p) - i(vmeter1n)
+* Each period's lost charge is fitted as a share of its pulse charge plus a
+* constant: the summing nodes also stand apart by OTA1's output over its
+* finite gain, which is a leak of the integrator and not a loss of the
+* pulse, and pulses of both signs in the window separate the two.
+let lost = vector(count)
+let pulse = vector(count)
+let k = 0
+while k < count
+  let edge = (first + k + 0.5) * period
+  let t1 = edge - period
+  meas tran excursion integ vsum_diff from=$&t1 to=$&edge
+  meas tran dac_charge integ idac_diff from=$&t1 to=$&edge
+  let lost[k] = (1 + tnet_share) * excursion / r_in
+  let pulse[k] = dac_charge
+  let index = first + k
+  let loss_pct = 100 * lost[k] / pulse[k]
+  echo "charge_loss_{$&index}_pct = $&loss_pct"
+  let k = k + 1
+end
+let pulse_dev = pulse - mean(pulse)
+let lost_dev = lost - mean(lost)
+let charge_loss_pct = 100 * mean(pulse_dev * lost_dev) / mean(pulse_dev * pulse_dev)
+echo "charge_loss_pct = $&charge_loss_pct"
+
+* Reset and sampling skew: the ramp runs from the reset's release after one
+* falling edge to the tuning comparator's sample at the next, so the tuned
+* ramp time, and with it the pulse area, is short of a period by the release
+* delay less the sample delay. Both are taken from the clock's crossing at
+* the last strobed falling edge of the run.
+let half = v(vdd)[length(time) - 1] / 2
+meas tran sample_at when v(xdac.ckt)=$&half rise=last
+let edge_near = (floor(sample_at / period - 0.5) + 0.5) * period - 5e-9
+meas tran clock_at when v(clk)=$&half fall=1 td=$&edge_near
+meas tran release_at when v(xdac.rst)=$&half fall=1 td=$&clock_at
+let release_ns = 1e9 * (release_at - clock_at)
+let sample_ns = 1e9 * (sample_at - clock_at)
+let ramp_skew_pct = 100 * (release_at - sample_at) / period
+echo "release_delay_ns = $&release_ns"
+echo "sample_delay_ns = $&sample_ns"
+echo "ramp_skew_pct = $&ramp_skew_pct"
 source $ROOT/benches/modulator_code.ctl
 .endc
 .end
