@@ -48,6 +48,16 @@ A 60 kOhm zero-nulling resistor raised the high-frequency loop gain above 1, whi
 
 With Rz on the output side, the idle capacitor units hung on the Rz node and Rz read 120 kOhm. Rz now sits on the summing-node side and the bank switches are on the Rz/C2 node, which moves by at most 0.15 V.
 
+3.6 Integrator banks follow the eight-bit ramp bank
+---------------------------------------------------
+
+The ramp capacitor is 208 fixed units and an 8-bit bank, and C1 and C2 take its upper four bits. Each integrator capacitor is 13 fixed units, one half unit and a 1, 2, 4, 8 bank, so C = unit·(13.5 + loop_code) follows the ramp with a residue centred on zero. The units are 347 fF (12.99 um square) in C1 and 90.2 fF (6.528 um square) in C2, which give 7.296 pF and 1.894 pF at the 21 units that the ramp bank holds at tt. Each half unit keeps the unit's L and takes the W that halves its capacitance, because halving the area alone leaves its perimeter term high. The kit trims 25 nm from every MIM edge, so the simulated units are about 0.5% small.
+
+3.7 Integrator2 margin at loop code 0
+-------------------------------------
+
+With the smaller fixed part, C2 at loop code 0 is 1.22 pF where the first cut had 1.42 pF, and integrator2's differential loop read 37° at tt in the stability bench. A larger Miller capacitor made it worse (21°), and a smaller one (0.4 pF, 14 um square) gives 48.7° at tt, 62.7° as the smallest of all loops at ss_cold and 50.3° at ff_hot. At tt and ff_hot that loop crosses unity near 14 kHz at code 0, far below the other loops' 3 MHz to 7 MHz, which points at a low loop gain at the bench's operating point rather than at the OTA's crossover; it has not been traced further.
+
 4. Comparator
 =============
 
@@ -64,7 +74,7 @@ A NAND latch hung on the StrongARM outputs loaded them according to the held sta
 4.3 A strong tail flipped small decisions
 -----------------------------------------
 
-With a W = 2, L = 0.15 tail the input-pair drains fell in 0.5 ns, and their gate-source coupling outweighed 1 mV to 2 mV of signal. A weak tail (W = 0.6, L = 0.5) fixed it.
+With a W = 2, L = 0.15 tail the input-pair drains fell in 0.5 ns, and their gate-source coupling outweighed 1 mV to 2 mV of signal. The tail is now weak (W = 0.6, L = 0.5). The note of the first cut named no run for this. comparator_tran, run at slow and cold and with fast transistors and high passives (``signoff sim crossings/wharf_crossings.toml comparator_tran`` on commit 710d3a7, 2026-12-22), made no wrong decision (decision_errors = 0) over its sequence, whose smallest input at a sampling edge was 0.78 mV and 0.74 mV, and no d change outside the window after the falling edge.
 
 4.4 Simulator tolerance moved the threshold
 -------------------------------------------
@@ -277,19 +287,6 @@ The stack was read at ss_cold (1.62 V, -40 C) in the middle of a pulse and at th
      - 0.545
      - at least 0.19 at the start for the tail device and its 0.13 V degeneration
 
-8. Schematics
-=============
-
-8.1 Script-placed sheets
-------------------------
-
-The first cut's leaf sheets were placed by a generator script that the project does not hold, which left labels and no wires, every device at rotation 0 and unit strings drawn flat. shaped_dac, bias and the top cell wharf were redrawn by hand for the revised design, with wired signal paths, mirrored halves, titled groups and unit arrays as bus instances (CF[12:0], RLD[25:0], RR[8:0]). integrator1, integrator2 and the comparator still carry the first cut's placement and have been edited by hand since. Every sheet is drawn and edited by hand from now on, and no script writes a schematic.
-
-8.2 A bus label on a wired pin shorts the net
----------------------------------------------
-
-A wire from a single device pin to the end of a resistor array whose pin carries a bus label (fb,rr[7:0]) made xschem report a shorted net and exit with status 10. The single pin now takes its own label, and the Makefile fails on that status, so a sheet with such a fault cannot reach a bench.
-
 7.24 Refresh pulse at the rising edge
 -------------------------------------
 
@@ -357,20 +354,99 @@ The gain rows depend on the tuning: a code that stops short of the threshold or 
 
 Attempt 2 is the design as it stands. Its decisions are right to within about 15 mV once the search is under way, but the first trials after the wait are not reliable at ff_hot, and the search cannot recover from a wrong upper bit. The trials' inputs sit at about 1.35 V, where the input pair is deep in strong inversion and the evaluation overlaps the start of the reset at the fast corner. A comparator whose inputs sit lower (a tuning copy refreshed to ground and compared with a 36-unit tap above ground), or a sampled input isolated from the reset, is the next step, and dc_gain_error at ff_hot stays in the pending list.
 
-3.6 Integrator banks follow the eight-bit ramp bank
----------------------------------------------------
+7.29 Gain budget with its measured terms
+----------------------------------------
 
-The ramp capacitor is 208 fixed units and an 8-bit bank, and C1 and C2 take its upper four bits. Each integrator capacitor is 13 fixed units, one half unit and a 1, 2, 4, 8 bank, so C = unit·(13.5 + loop_code) follows the ramp with a residue centred on zero. The units are 347 fF (12.99 um square) in C1 and 90.2 fF (6.528 um square) in C2, which give 7.296 pF and 1.894 pF at the 21 units that the ramp bank holds at tt. Each half unit keeps the unit's L and takes the W that halves its capacitance, because halving the area alone leaves its perimeter term high. The kit trims 25 nm from every MIM edge, so the simulated units are about 0.5% small.
+The gain budget of WHARF architecture, section 4, is set beside the terms that dac_edge measures (runs of ``signoff sim signoff/wharf.toml dac_edge`` at each corner on commit 710d3a7, 2026-12-22, schematic, no mismatch). dac_edge prints OTA1's charge loss (charge_loss_pct: each period's summing-node excursion times the conductance of R_in and the T-network, fitted against that period's differential pulse charge, with R_in read from the bench) and the reset and sampling skew (ramp_skew_pct: the ramp's release after one falling edge less the tuning comparator's sample at the next, over a period). The measured gain errors are those of modulator_dc with three mismatch samples (CI run of a03fa5d, 2026-12-22), where the tuned codes differ from dac_edge's.
 
-3.7 Integrator2 margin at loop code 0
--------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 32 16 17 17 18
 
-With the smaller fixed part, C2 at loop code 0 is 1.22 pF where the first cut had 1.42 pF, and integrator2's differential loop read 37° at tt in the stability bench. A larger Miller capacitor made it worse (21°), and a smaller one (0.4 pF, 14 um square) gives 48.7° at tt, 62.7° as the smallest of all loops at ss_cold and 50.3° at ff_hot. At tt and ff_hot that loop crosses unity near 14 kHz at code 0, far below the other loops' 3 MHz to 7 MHz, which points at a low loop gain at the bench's operating point rather than at the OTA's crossover; it has not been traced further.
+   * - Term
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Tuned ramp code, loop code (dac_edge)
+     -
+     - 83, 5
+     - 31, 1
+     - 151, 9
+   * - I_ref to DAC mirror chain, steering pairs, taps and tuning comparator offset (random, 3 sigma)
+     - 1.5%, 1.2%, 0.8% (sum 2.1%)
+     - not measured apart
+     - not measured apart
+     - not measured apart
+   * - Tuning step of C_r (half a step at the tuned code)
+     - ±0.25%
+     - ±0.17%
+     - ±0.21%
+     - ±0.14%
+   * - Tracking within one step
+     - ±0.5%
+     - one step is 0.34%
+     - 0.42%
+     - 0.28%
+   * - Reset and sampling skew (release delay, sample delay)
+     - ±0.2%
+     - 0.98% (5.30 ns, 0.53 ns)
+     - 1.37% (7.57 ns, 0.90 ns)
+     - 0.78% (4.17 ns, 0.37 ns)
+   * - Charge lost through finite OTA1 bandwidth
+     - 1% to 2%, spread ±0.5%
+     - 2.42%
+     - 3.68%
+     - 1.87%
+   * - Bump residue: charge from the edge to 30 ns after it, share of the pulse area, largest
+     - 0.2%
+     - 0.43% (8.1 fC)
+     - 0.38% (6.6 fC)
+     - 0.62% (12.6 fC)
+   * - Pulse area against the full-scale charge (1.0 V over R_in for a period); holds the skew, the bump's shape, I_b and the tuned code
+     -
+     - -3.5% (1.884 pC)
+     - -2.6% (1.746 pC)
+     - -7.6% (2.014 pC)
+   * - Gain error that the area and the loss give at dac_edge's code
+     -
+     - +6.2%
+     - +6.6%
+     - +10.3%
+   * - Gain error measured (modulator_dc, three mismatch samples)
+     - ±4%
+     - +1.9% to +8.4% (codes 63 to 87)
+     - -1.1% to -1.4% (codes 36 to 43)
+     - +5.4% to +18.0% (codes 128 to 161)
+
+Tracking within one step is checked by rc_tune's own bench (tune_logic, Icarus with a behavioural ramp), not on transistors. The random terms are not measured apart: three mismatch samples give only the total, and their spread at tt and ff_hot follows the tuned code, which moves by up to 25 codes between runs (7.28), 0.3% a code.
+
+Both systematic terms that the architecture asks to measure are over budget. The skew is the release delay of the reset chain, 4 ns to 8 ns after the falling edge, against a sample about 0.5 ns after it; its spread over the corners is -0.26% to +0.33% about its mean of 1.04%, against ±0.2%. The charge loss spreads -0.79% to +1.02% about its mean of 2.66%, against ±0.5%, and is largest at the small C1 of loop code 1 at ss_cold. The bump residue depends on the bit before: a pulse that follows one on the same branch starts with 6 fC to 13 fC in those 30 ns, one that follows a pulse on the other branch with 3 fC to 10 fC, and a branch whose pulse has just ended gives 1 fC to 2 fC. The common parts of the skew and the loss (about 1.0% and 2.7%) are not yet taken into the nominal I_b. The tuning residue (7.28) moves the corners apart by more than either, and ss_cold reads -1.1% to -1.4% today, so a 3.7% trim of I_b would take it to about -5% until the tuning is mended. The expected gain at dac_edge's code (+6.6% at ss_cold) and the measured one at the modulator's codes (-1.1% to -1.4%) differ by more than the 3% to 5% that the codes' difference explains, which has not been traced.
+
+7.30 Ramp degeneration of 0.55 V does not fit at ss_cold
+--------------------------------------------------------
+
+The issue that revised the DAC asks for a ramp source degenerated by at least 0.55 V. The ramp source is a straight copy of the reference branch (gate oa), so that the slow noise of I_ref is common to the ramp and the DAC tails (7.25, attempt 2), and every copy on oa carries the reference branch's 0.25 V. A DC sweep of bias alone at ss_cold with its outputs held (a scratch deck, not committed, 2026-12-22) gave oa = 0.477 V, the tail node of the reference amplifier's NMOS pair at 0.368 V, and 7.3 uA out of the ramp source, flat to within 1% up to a ramp of 1.15 V. The copies need about 0.89 V of source-gate voltage at ss_cold (pfet_01v8_lvt), so a 0.55 V drop would put oa at about 0.18 V, below the amplifier's tail node, and its output has no room left: it already sits 0.11 V above that node. A 0.55 V ramp source needs another output stage in the reference amplifier, or its own branch (attempt 1 of 7.25 had one, and its undegenerated NMOS mirror made it noisier). The ramp keeps 0.25 V, and the shortfall stands in signoff/pending.
+
+8. Schematics
+=============
+
+8.1 Script-placed sheets
+------------------------
+
+The first cut's leaf sheets were placed by a generator script that the project does not hold, which left labels and no wires, every device at rotation 0 and unit strings drawn flat. shaped_dac, bias and the top cell wharf were redrawn by hand for the revised design, with wired signal paths, mirrored halves, titled groups and unit arrays as bus instances (CF[12:0], RLD[25:0], RR[8:0]). integrator1, integrator2 and the comparator still carry the first cut's placement and have been edited by hand since. Every sheet is drawn and edited by hand from now on, and no script writes a schematic.
+
+8.2 A bus label on a wired pin shorts the net
+---------------------------------------------
+
+A wire from a single device pin to the end of a resistor array whose pin carries a bus label (fb,rr[7:0]) made xschem report a shorted net and exit with status 10. The single pin now takes its own label, and the Makefile fails on that status, so a sheet with such a fault cannot reach a bench.
 
 9. Crossings of the ranges
 ==========================
 
-``make crossings`` runs the block benches that carry rows (dac_edge, stability, startup) at the crossings of the specification's ranges, from crossings/wharf_crossings.toml, outside CI. It was run once on 2026-12-22, before integrator2's Miller capacitor was reduced (3.7), with the following results. integrator_ac and comparator_tran carry no row, so signoff does not run them there.
+``make crossings`` runs the block benches that carry rows (dac_edge, stability, startup) at the crossings of the specification's ranges, from crossings/wharf_crossings.toml, outside CI. integrator_ac and comparator_tran carry no row, so signoff does not run them there.
+
+It was run twice. The first run (2026-12-22, before integrator2's Miller capacitor was reduced, 3.7) missed the margin at slow and cold (36.9°) and with slow transistors and low passives (34.4°), both integrator2's loop at loop code 0, and the edge current with fast transistors and high passives (5.35% at ramp code 2). The second run, on commit 710d3a7 (2026-12-22), gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -382,24 +458,24 @@ With the smaller fixed part, C2 at loop code 0 is 1.22 pF where the first cut ha
      - startup (settle)
      - Verdict
    * - slow and cold (ss, 1.62 V, -40 C, R and C high)
-     - 3.29%, 31
-     - 36.9° (integrator2, code 0)
+     - 3.24%, 31
+     - 62.7°
      - 3.10 us
-     - margin missed
+     - met
    * - fast and hot at low supply (ff, 1.62 V, 85 C, R and C low)
-     - 2.06%, 165
-     - 52.1°
+     - 2.05%, 165
+     - 53.2°
      - 0.99 us
      - met
    * - slow transistors, passives low (ss, 1.62 V, -40 C, R and C low)
-     - 2.48%, 219
-     - 34.4° (integrator2, code 0)
+     - 2.52%, 219
+     - 46.0°
      - 2.55 us
-     - margin missed
+     - met
    * - fast transistors, passives high (ff, 1.98 V, 85 C, R and C high)
-     - 5.35%, 2
-     - 53.9°
+     - 6.84%, 3
+     - 54.0°
      - 1.39 us
      - edge current missed
 
-The margin misses are integrator2's loop at code 0, which the smaller Miller capacitor of 3.7 raised from 37° to 48.7° at tt; the crossings have not been rerun since. The edge current at fast transistors with high passives comes with a ramp code of 2, at the bottom of the bank, where the tuning has no room left. Both are listed in signoff/pending.
+The smaller Miller capacitor of 3.7 mended both margins; slow transistors with low passives keep only 1.0° over the limit. The edge current with fast transistors and high passives is the end edge of the b2 output (edge_out2p_end_64) at ramp code 3, at the bottom of the bank, with integrator2 at loop code 0, and it has grown from 5.35% at code 2 in the first run. A copy of that crossing's dac_edge deck with the stack's nodes and device currents saved (a scratch run, not committed, 2026-12-22) traced it. At the end of a pulse the V2 pair has sent the tail to its dump, so x2 follows the V2 ramp copy at about g2 - 0.54 V and reaches 1.00 V, above the output node y2 at 0.93 V to 0.96 V (integrator2's summing node). The output device MB2, whose gate is on the string's top at 1.37 V, then conducts backwards from x2 into the output with 0.43 V on its gate over y2, and feeds integrator2 0.05 uA to 0.13 uA that the dump does not carry: the figure grows from 3.2% to 6.8% over five pulses in a row as integrator2's summing node falls. High passives raise the string and the ramp, and fast low-VT devices follow them with a small gate-source voltage, so this crossing is where x2 rises furthest. A mend has to keep x2 below the output node at the end edge (a lower V2 level or a smaller ramp past it) without taking headroom that the stack needs at ss_cold (7.23); it is not made yet, and the case stays in signoff/pending.
