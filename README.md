@@ -51,7 +51,7 @@ The table below gives each transistor row at the three sign-off corners. Every f
 
 Raising the string current to 3.4 uA lowered the tt noise figure from 144 uV to 117 uV (design notes 7.25). The gain error follows the tuned code, which scatters by up to 25 codes between runs (tt codes 63 to 87): see design notes 7.28. Tuned ramp codes were 71 at tt (modulator_typ), 36 to 43 at ss_cold and 128 to 161 at ff_hot (modulator_dc), and ready rises 20.76 us after the supply ramp starts (about 40 periods after en).
 
-The whole modulator costs 0.251 s of analysis time per clock period on a 50-period run of modulator_typ at tt on the 8-core development host, where the first cut's modulator_typ took 1.159 s (57.9 s for 50 periods, with the first cut's options) and 0.315 s with `.option xtrtol=7 bypass=1 klu`: a ratio of 0.22 to the first cut, inside the quarter that the CPU budget of WHARF architecture, section 4, asks for, though the absolute 0.251 s is above that section's 0.23 s, which was measured against 0.92 s for the first cut on a less loaded host. The 340-period modulator_typ reports 0.22 s to 0.29 s per period depending on the host's load. The clean-clone CI run above took 6 min 26 s of wall time and 2308 s of CPU (38.5 CPU-min, user plus system, from `/usr/bin/time -v`) on the same 8-core host; later clean-clone runs of 14c5767 and 7a86521, which changed only tests and documents, took 8 min 20 s and 2706 s, and 8 min 18 s and 2805 s (46.8 CPU-min), on the same host; the spread between runs was not traced to its cause. All are inside the 56 CPU-min of the CPU budget in WHARF architecture, section 4; at 4 times slower on 2 cores the largest is about 94 minutes, inside CI's 120 minutes.
+The whole modulator costs 0.251 s of analysis time per clock period on a 50-period run of modulator_typ at tt on the 8-core development host, where the first cut's modulator_typ took 1.159 s (57.9 s for 50 periods, with the first cut's options) and 0.315 s with `.option xtrtol=7 bypass=1 klu`: a ratio of 0.22 to the first cut, inside the quarter that the CPU budget of WHARF architecture, section 4, asks for, though the absolute 0.251 s is above that section's 0.23 s, which was measured against 0.92 s for the first cut on a less loaded host. The 340-period modulator_typ reports 0.22 s to 0.29 s per period depending on the host's load. The clean-clone CI run above took 6 min 26 s of wall time and 2308 s of CPU (38.5 CPU-min, user plus system, from `/usr/bin/time -v`) on the same 8-core host; later clean-clone runs of 14c5767 and 7a86521, which changed only tests and documents, took 8 min 20 s and 2706 s, and 8 min 18 s and 2805 s (46.8 CPU-min), on the same host; the spread between runs was not traced to its cause. A clean-clone run of cd92eac, whose dac_edge also prints OTA1's charge loss and the reset and sampling skew (design notes 7.29), gave the same row values in 6 min 05 s and 2168 s of CPU. All are inside the 56 CPU-min of the CPU budget in WHARF architecture, section 4; at 4 times slower on 2 cores the largest is about 94 minutes, inside CI's 120 minutes.
 
 ## 3. Use
 
