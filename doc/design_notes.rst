@@ -478,4 +478,4 @@ It was run twice. The first run (2026-12-22, before integrator2's Miller capacit
      - 1.39 us
      - edge current missed
 
-The smaller Miller capacitor of 3.7 mended both margins; slow transistors with low passives keep only 1.0° over the limit. The edge current with fast transistors and high passives is the end edge of the b2 output (edge_out2p_end_64) at ramp code 3, at the bottom of the bank, with integrator2 at loop code 0, and it has grown from 5.35% at code 2 in the first run. A copy of that crossing's dac_edge deck with the stack's nodes and device currents saved (a scratch run, not committed, 2026-12-22) traced it. At the end of a pulse the V2 pair has sent the tail to its dump, so x2 follows the V2 ramp copy at about g2 - 0.54 V and reaches 1.00 V, above the output node y2 at 0.93 V to 0.96 V (integrator2's summing node). The output device MB2, whose gate is on the string's top at 1.37 V, then conducts backwards from x2 into the output with 0.43 V on its gate over y2, and feeds integrator2 0.05 uA to 0.13 uA that the dump does not carry: the figure grows from 3.2% to 6.8% over five pulses in a row as integrator2's summing node falls. High passives raise the string and the ramp, and fast low-VT devices follow them with a small gate-source voltage, so this crossing is where x2 rises furthest. A mend has to keep x2 below the output node at the end edge (a lower V2 level or a smaller ramp past it) without taking headroom that the stack needs at ss_cold (7.23); it is not made yet, and the case stays in signoff/pending.
+The smaller Miller capacitor of 3.7 mended both margins; slow transistors with low passives keep only 1.0° over the limit. The edge current with fast transistors and high passives is the end edge of the b2 output (edge_out2p_end_64) at ramp code 3, at the bottom of the bank, with integrator2 at loop code 0, and it has grown from 5.35% at code 2 in the first run. A copy of that crossing's dac_edge deck with the stack's nodes and device currents saved (a scratch run, not committed, 2026-12-22) traced it. At the end of a pulse the V2 pair has sent the tail to its dump, so x2 follows the V2 ramp copy at about g2 - 0.54 V and reaches 1.00 V, above the output node y2 at 0.93 V to 0.96 V (integrator2's summing node). The output device MB2, whose gate is on the string's top at 1.37 V, then conducts backwards from x2 into the output with 0.43 V on its gate over y2, and feeds integrator2 0.05 uA to 0.13 uA that the dump does not carry: the figure grows from 3.2% to 6.8% over five pulses in a row as integrator2's summing node falls. High passives raise the string and the ramp, and fast low-VT devices follow them with a small gate-source voltage, which lifts x2 at this crossing. The same backward conduction fails the row at 1.98 V with typical and slow transistors at both ends of the temperature range, and in the whole modulator at tt and ff_hot: it grows with the supply, as the summing node falls, and over runs of pulses of one sign, which the DAC block's first 8 edges in dac_edge do not reach. A mend has to keep x2 below the output node at the end edge (a lower V2 level or a smaller ramp past it) without taking headroom that the stack needs at ss_cold (7.23); it is not made yet, and the case stays in signoff/pending.

@@ -31,7 +31,7 @@ The top cell and its leaves have the following ports.
 | bias | vdd vss vref ibias1 ibias2 iref1 iref2 irefd iramp |
 | rc_tune | clk en tune ramp_code[7:0] loop_code[3:0] strobe ready |
 
-rc_tune is logic that runs in Icarus through d_cosim in every whole-modulator run, so wharf exposes its nets. en goes to rc_tune only, and must rise after the supply is within its range. The bias has no enable and no clocked part: every current starts with the supply.
+rc_tune is logic that runs in Icarus through d_cosim in every whole-modulator run, so wharf exposes its nets. en goes to rc_tune only, and must rise after the supply is within its range. The inputs must be driven at a common mode of vref (0.9 V), at which every result is measured. At a 0.8 V common mode the DAC edge current fails at tt. The bias has no enable and no clocked part: every current starts with the supply.
 
 ## 2. Results
 
@@ -43,11 +43,13 @@ The table below gives each transistor row at the three sign-off corners. Every f
 | Supply current | ≤ 90 uA | 89.7 uA (vref 0.11 uA) | | | modulator_typ |
 | Offset, 3 samples | ±0.02 FS | +0.003 to +0.007 FS | +0.002 to +0.005 FS | +0.003 to +0.006 FS | modulator_dc |
 | Gain error, 3 samples | ±4% | +1.9% to +8.4% (not met) | -1.1% to -1.4% | +5.4% to +18.0% (not met) | modulator_dc |
-| DAC edge current | ≤ 4% | 3.52% | 3.24% | 3.74% | dac_edge |
+| DAC edge current, the DAC block's first 8 edges | ≤ 4% | 3.52% | 3.24% | 3.74% | dac_edge |
 | Input noise (estimate) | ≤ 40 uV | 117 uV (not met) | 99 uV (not met) | 119 uV (not met) | frontend_noise |
 | Smallest loop phase margin | ≥ 45° | 48.7° | 62.7° | 49.2° | stability |
 | Bias start-up to 2% | ≤ 30 us | 1.7 us | 3.1 us | 0.8 us | startup |
 | rc_tune bench failures, reset unknowns | 0, 0 | 0, 0 | | | tune_logic |
+
+On the schematic the DAC edge current row fails in the whole modulator at tt and ff_hot, and at 1.98 V with typical and slow transistors, where the V2 output device conducts backwards into the summing node at the end edge (design notes, section 9). The supply current counts wharf's vdd and vref current and leaves out rc_tune, which runs in Icarus and in no transistor run.
 
 Raising the string current to 3.4 uA lowered the tt noise figure from 144 uV to 117 uV (design notes 7.25). The gain error follows the tuned code, which scatters by up to 25 codes between runs (tt codes 63 to 87): see design notes 7.28. Tuned ramp codes were 71 at tt (modulator_typ), 36 to 43 at ss_cold and 128 to 161 at ff_hot (modulator_dc), and ready rises 20.76 us after the supply ramp starts (about 40 periods after en).
 
